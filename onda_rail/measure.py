@@ -1,0 +1,190 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+RISING = 1
+FALLING = -1
+
+
+def crossings(time, values, level, direction, start=None, stop=None):
+    """Times where values cross level in the given direction, linearly interpolated."""
+    above = values >= level
+    if direction == RISING:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    t1, t2 = time[index], time[index + 1]
+    y1, y2 = values[index], values[index + 1]
+    found = t1 + (level - y1) * (t2 - t1) / (y2 - y1)
+
+    if start is not None:
+        found = found[found >= start]
+    if stop is not None:
+        found = found[found < stop]
+    return found
+
+
+def value_at(time, values, when):
+    return np.interp(when, time, values)
+
+
+def time_mean(time, values, start, stop):
+    """Time-weighted mean of a piecewise-linear waveform over [start, stop]."""
+    slack = 1e-5 * abs(time[-1])
+    if start < time[0] or start >= stop or stop > time[-1] + slack:
+        raise ValueError(f"mean over {start:.6g} s to {stop:.6g} s is outside the record")
+    stop = min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    span_time = np.concatenate(([start], time[inside], [stop]))
+    span_values = np.interp(span_time, time, values)
+    area = np.sum(0.5 * (span_values[1:] + span_values[:-1]) * np.diff(span_time))
+    return area / (stop - start)
+
+
+# step delay
+
+@dataclass
+class Edge:
+    segment: int
+    direction: int
+    start: float
+    window: float
+    delay: float
+    failure: str = ""
+
+
+def edge_delay(time, differential, output, vdd, direction, start, stop):
+    """Delay from the pin crossing to the output crossing of one step, or the failure."""
+    half = vdd / 2
+    before = value_at(time, output, start)
+    if (before >= half) == (direction == RISING):
+        return None, "reversed"
+
+    pin = crossings(time, differential, 0.0, direction, start, stop)
+    if len(pin) == 0:
+        return None, "no pin crossing"
+
+    out = crossings(time, output, half, direction, pin[0], stop)
+    if len(out) == 0:
+        return None, "missing"
+    return out[0] - pin[0], ""
+
+
+def step_delays(time, inp, inn, output, vdd, seg, rise_at, fall_at, segments):
+    """Measure the rising and falling step delay of every segment."""
+    differential = inp - inn
+    end = time[-1]
+    steps = []
+    for i in range(segments):
+        steps.append((i, RISING, i * seg + rise_at))
+        steps.append((i, FALLING, i * seg + fall_at))
+
+    edges = []
+    for number, (segment, direction, start) in enumerate(steps):
+        if number + 1 < len(steps):
+            stop = steps[number + 1][2]
+        else:
+            stop = end
+        stop = min(stop, end)
+        window = stop - start
+        if window <= 0:
+            raise ValueError(f"step at {start:.6g} s lies outside the record")
+
+        delay, failure = edge_delay(time, differential, output, vdd, direction, start, stop)
+        if failure:
+            delay = window
+        edges.append(Edge(segment, direction, float(start), float(window), float(delay), failure))
+    return edges
+
+
+def delay_spread(edges):
+    """Worst of the rising and the falling delay spread; a failed edge sets it to its window."""
+    failed = [edge.window for edge in edges if edge.failure]
+    if failed:
+        return max(failed)
+
+    spread = 0.0
+    for direction in (RISING, FALLING):
+        delays = [edge.delay for edge in edges if edge.direction == direction]
+        if delays:
+            spread = max(spread, max(delays) - min(delays))
+    return spread
+
+
+def slowest_edge(edges):
+    return max(edges, key=lambda edge: edge.delay)
+
+
+def segment_common_mode(time, inp, inn, seg, segment, ramp=1e-9):
+    start = segment * seg + ramp
+    stop = min((segment + 1) * seg, time[-1])
+    return time_mean(time, 0.5 * (inp + inn), start, stop)
+
+
+# duty cycle
+
+def duty_cycle(time, output, vdd, period, settle, periods, tolerance=0.1):
+    """Fraction of time the output is high over a whole number of periods, 0 when edges are missing."""
+    half = vdd / 2
+    stop = settle + periods * period
+    if stop > time[-1] + 1e-5 * abs(time[-1]):
+        raise ValueError(f"duty window ends at {stop:.6g} s, after the record")
+    stop = min(stop, time[-1])
+
+    rises = crossings(time, output, half, RISING, settle, stop)
+    falls = crossings(time, output, half, FALLING, settle, stop)
+    if min(len(rises), len(falls)) < max(1, periods - 1):
+        return 0.0
+    for edges in (rises, falls):
+        intervals = np.diff(edges)
+        if np.any(np.abs(intervals - period) > tolerance * period):
+            return 0.0
+
+    changes = np.sort(np.concatenate((rises, falls)))
+    marks = np.concatenate(([settle], changes, [stop]))
+    state = rises[0] > falls[0]
+    high_time = 0.0
+    for first, second in zip(marks[:-1], marks[1:]):
+        if state:
+            high_time += second - first
+        state = not state
+    return high_time / (stop - settle)
+
+
+# dc offset
+
+def offset(differential, output, vdd):
+    """Pin differential at which the output rises through vdd/2, or the sweep end that bounds it."""
+    order = np.argsort(differential, kind="stable")
+    x = differential[order]
+    y = output[order]
+    found = crossings(x, y, vdd / 2, RISING)
+    if len(found) == 0:
+        if y[0] >= vdd / 2:
+            return x[0], False
+        return x[-1], False
+    return found[0], True
+
+
+# received swing and supply power
+
+def received_swing(time, inp, inn, bits, t0, tb, sample=0.9):
+    """Settled pin differential of ones minus that of zeros, from bits equal to the bit before."""
+    differential = inp - inn
+    ones = []
+    zeros = []
+    for k in range(1, len(bits)):
+        when = t0 + (k + sample) * tb
+        if bits[k] != bits[k - 1] or when > time[-1]:
+            continue
+        level = value_at(time, differential, when)
+        (ones if bits[k] else zeros).append(level)
+    if not ones or not zeros:
+        raise ValueError("no settled bits of both values to measure the swing")
+    return np.mean(ones) - np.mean(zeros)
+
+
+def supply_power(time, current, vdd, start, stop):
+    """Mean power drawn from the supply source, whose branch current is negative when it delivers."""
+    return vdd * time_mean(time, -current, start, stop)

@@ -1,0 +1,120 @@
+import numpy as np
+
+from onda_rail.prbs import prbs
+
+VDD = 1.8
+RATE = 400e6
+TB = 1 / RATE
+T0 = 2e-9
+TE = 100e-12
+SEG = 20e-9
+RISE_AT = 5e-9
+FALL_AT = 12e-9
+LEVELS = [0.1, 0.2, 0.9, 1.5]
+
+
+def ramps(time, changes, initial, edge):
+    """Piecewise-linear waveform that moves to each (start, level) over edge seconds."""
+    values = np.full_like(time, float(initial))
+    previous = initial
+    for start, level in changes:
+        values += (level - previous) * np.clip((time - start) / edge, 0.0, 1.0)
+        previous = level
+    return values
+
+
+def write_raw(path, names, columns, plotname="Transient Analysis", points=None):
+    """Write a binary raw file laid out as ngspice writes it."""
+    data = np.column_stack(columns).astype("<f8")
+    kinds = {"time": "time"}
+    lines = [
+        "Title: synthetic record",
+        "Date: none",
+        f"Plotname: {plotname}",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(data) if points is None else points}",
+        "Variables:",
+    ]
+    for index, name in enumerate(names):
+        kind = kinds.get(name, "current" if name.startswith("i(") else "voltage")
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    lines.append("Binary:")
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\n").encode("ascii"))
+        handle.write(data.tobytes())
+
+
+def write_plan(path, values):
+    with open(path, "w") as handle:
+        for key, value in values.items():
+            handle.write(f"{key} = {value:.6g}\n" if isinstance(value, float) else f"{key} = {value}\n")
+
+
+# prbs7 record
+
+def prbs_bits():
+    return prbs(7, 143)
+
+
+def lane_record(received, lag=2, phase=0.6, clock_to_q=150e-12, tail=None, step=None):
+    """Time, pins, clock and flip-flop output of a lane that returns received[n - lag] at edge n."""
+    step = TB / 50 if step is None else step
+    tail = lag + 2 if tail is None else tail
+    stop = T0 + (len(received) + tail) * TB
+    time = np.arange(0.0, stop + step / 2, step)
+
+    sent = prbs_bits()
+    levels = 2.0 * sent - 1.0
+    changes = [(T0 + k * TB, levels[k]) for k in range(1, len(sent)) if sent[k] != sent[k - 1]]
+    differential = 0.05 * ramps(time, changes, levels[0], TE)
+    inp = 0.2 + differential / 2
+    inn = 0.2 - differential / 2
+
+    clock_changes = []
+    data_changes = []
+    state = 0
+    edge = T0 + (phase - 2) * TB
+    while edge < stop:
+        clock_changes.append((edge, VDD))
+        clock_changes.append((edge + TB / 2, 0.0))
+        n = int(np.floor((edge - T0) / TB))
+        bit = received[n - lag] if 0 <= n - lag < len(received) else 0
+        if bit != state:
+            data_changes.append((edge + clock_to_q, VDD * bit))
+            state = bit
+        edge += TB
+    clock = ramps(time, clock_changes, 0.0, 30e-12)
+    data = ramps(time, data_changes, 0.0, 40e-12)
+    return time, inp, inn, clock, data
+
+
+# step record
+
+def step_record(rise_delays, fall_delays, levels=LEVELS, invert=(), missing=(), pin_delay=33e-12, step=5e-12):
+    """Pins and buffer output of the delay bench with the given delays in seconds per segment."""
+    segments = len(levels)
+    stop = segments * SEG
+    time = np.arange(0.0, stop + step / 2, step)
+
+    common = [(i * SEG, levels[i]) for i in range(1, segments)]
+    cm = ramps(time, common, levels[0], 1e-9)
+
+    steps = []
+    output_changes = []
+    for i in range(segments):
+        output_changes.append((i * SEG + 2e-9, VDD if i in invert else 0.0))
+        for at, level, delays in ((RISE_AT, 1.0, rise_delays), (FALL_AT, -1.0, fall_delays)):
+            start = i * SEG + at + pin_delay
+            steps.append((start, level))
+            if i in missing:
+                continue
+            logic = level > 0
+            if i in invert:
+                logic = not logic
+            crossing = start + TE / 2 + delays[i]
+            output_changes.append((crossing - 20e-12, VDD if logic else 0.0))
+    differential = 0.2 * ramps(time, steps, -1.0, TE) / 2
+    initial = VDD if 0 in invert else 0.0
+    output = ramps(time, output_changes, initial, 40e-12)
+    return time, cm + differential / 2, cm - differential / 2, output
