@@ -2,8 +2,8 @@
 .subckt rx_input inp inn fnp fnn fpp fpn vbp vref vdd vss
 
 * pmos pair, own well at csp
-xmp1 fpp inp csp csp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123 ps=144 $ 42 um2 for 2.4 mV sigma; w/l 343 holds 60 uA near weak inversion
-xmp2 fpn inn csp csp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123 ps=144 $ as xmp1
+xmp1 fpp inp csp csp sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=12 ad=24.4 as=28.4 pd=170 ps=198 $ 84 um2 for 1.7 mV sigma; w/l 336 holds 60 uA near weak inversion
+xmp2 fpn inn csp csp sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=12 ad=24.4 as=28.4 pd=170 ps=198 $ as xmp1
 
 * pmos tail
 xmpt csp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=10 ad=13 as=15.7 pd=92.9 ps=111 $ 12 units of the bias master, 120 uA

@@ -14,8 +14,8 @@ xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=1 ad=2.18 as=2.18 pd=1
 xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6 $ 10 uA into the lower cascode diode
 
 * cascode gate diodes
-xmbcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ strong inversion leaves about 0.3 V across each upper source
-xmbcn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=2 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ leaves about 0.25 V across each lower sink
+xmbcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ strong inversion leaves about 0.3 V across each upper source
+xmbcn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ leaves about 0.25 V across each lower sink
 
 * switch reference
 * replica of the tail and of one pair device; vref follows the tail's loss of headroom over corners
@@ -23,8 +23,8 @@ xmrt nrs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=1 ad=2.18 as=2.18 pd=1
 xmrp vref vref nrs nrs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/50 of the switch, well at its source
 
 * upper folding sources
-xmup1 fnn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123 $ 133 uA, never below the full nmos tail; 100 um2 for 1.2 mV sigma
-xmup2 fnp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123 $ as xmup1
+xmup1 fnn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=21.8 as=26.1 pd=154 ps=184 $ 200 uA: the sinks keep 140 uA with the whole tail on the nmos pair; 150 um2 for 1 mV sigma
+xmup2 fnp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=21.8 as=26.1 pd=154 ps=184 $ as xmup1
 
 * upper cascodes
 xmcp1 b1 vcp fnn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ low threshold for headroom at 1.62 V
@@ -35,17 +35,16 @@ xmdn1 fpn b1 vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66
 xmdn2 fpp b1 vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ as xmdn1
 
 * lower cascodes
-xmcn1 b1 vcn fpn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2 $ carries up to 250 uA
-xmcn2 sum vcn fpp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2 $ as xmcn1
+xmcn1 b1 vcn fpn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ carries up to 260 uA; 6 um2 keeps it under 0.4 mV of offset
+xmcn2 sum vcn fpp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ as xmcn1
 
-* load inverter
-* diode connected, so sum rests at the trip point of the output stage, which is its copy
-xmlp sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold: both devices conduct at 1.62 V, ss
-xmln sum sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets with xmlp about 2.5 kohm on sum
+* transimpedance feedback
+* sum rests at the output stage's own trip point, so rx_buf (a scaled copy) sees no systematic offset
+xrf sum out vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm: gain of 10 ahead of the inverter offsets, loop settles in 0.3 ns
 
 * class-ab output stage
-xmop out sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmlp
-xmon out sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmln
+xmop out sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold: both devices conduct at 1.62 V, ss
+xmon out sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip point near 0.95 V at tt with xmop
 
 * wire estimates
 cw1 sum vss 5f
