@@ -13,9 +13,10 @@ xmb3 vref ibias vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=1 nf=1 ad=1.04 as=1.04 p
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6 $ unit of the tail and folding sources
 xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6 $ 10 uA into the lower cascode diode
 
-* cascode gate diodes
+* cascode gate bias
 xmbcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ strong inversion leaves about 0.3 V across each upper source
-xmbcn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ leaves about 0.25 V across each lower sink
+xmbcn vcn vcn ncr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same current density as xmcn1, so the lower folding nodes sit at the drop across xrcn
+xrcn ncr vss vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 0.17 V at 10 uA: low enough for the pmos pair at 0.1 V, fast pmos and 85 C
 
 * switch reference
 * replica of the tail and of one pair device; vref follows the tail's loss of headroom over corners
