@@ -1,0 +1,29 @@
+* one input leg, source resistance, bond wire and pad
+.subckt pad_leg source pin
+rsource source wire 50
+lbond wire pin 2n
+cpad pin 0 0.5p
+.ends pad_leg
+
+* leg drivers from the normalised stimulus
+.subckt leg_driver ncm namp ndiff srcp srcn
+bplus srcp 0 v = v(ncm) + 0.5*v(namp)*v(ndiff)
+bminus srcn 0 v = v(ncm) - 0.5*v(namp)*v(ndiff)
+.ends leg_driver
+
+* bias reference
+.subckt bias_source vdd ibias
+ireference vdd ibias dc 10u
+.ends bias_source
+
+* flip-flop clock through a kit buffer on the bench supply
+* set high=0 to hold the clock low where only rxo is measured
+.subckt clock_path clk vbench period=2.5n delay=0 high={vdd}
+vclock raw 0 pulse(0 {high} {delay} 100p 100p {period/2-100p} {period})
+xbuffer raw 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_1
+.ends clock_path
+
+* dout load on the bench supply
+.subckt dout_load dout vbench
+xload dout 0 0 vbench vbench open sky130_fd_sc_hd__inv_2
+.ends dout_load
