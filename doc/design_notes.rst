@@ -1,0 +1,65 @@
+Design notes
+============
+
+Each entry is a failure met while the lane was designed, with its cause and the fix. Figures come from
+schematic transients and DC sweeps in ngspice with the kit's continuous models, run outside sign-off on
+scratch decks that use the same source network as the benches (50 ohm, 2 nH, 0.5 pF per leg).
+
+Floating class-AB control saturated the summing stage
+-----------------------------------------------------
+
+The first cut followed the plan: a folded summing circuit whose right branch holds a floating class-AB
+control between the gates of a class-AB output pair. Open loop, nothing bounds those two gate nodes, so a
+200 mV step drove both of them to the rails and the cascodes into triode. The delay from the pins to
+``rxo`` was 1.85 ns rising and 2.15 ns falling at tt and 0.2 V.
+
+Three repairs were tried and dropped:
+
+* clamp transistors holding each gate node within a window cut the delay to 1.0 to 1.4 ns, with 0.4 ns
+  between rise and fall;
+* small diode loads on the gate nodes gave 0.75 to 2.2 ns and a worse rise-to-fall difference;
+* a diode-connected inverter on the summing node (the output inverter being its copy) gave 0.8 ns and equal
+  edges, but its gain from the input to the summing node was about 1, so the mismatch of the two small
+  inverters reached the input unattenuated. A sensitivity run put the offset sigma at 10 mV.
+
+The fix closes the summing node into a transimpedance stage: the output inverter (the class-AB output
+pair) drives ``out``, and a 10 kohm res_high_po feeds ``out`` back to the summing node. The node rests at
+the inverter's own trip point, every node but ``out`` stays within about 0.2 V of its rest point, and the
+inverter offsets sit behind a gain of about 10. The delay became 0.53 to 0.55 ns at tt and 0.2 V. The stage
+is a feedback amplifier, so it has its own stability row (``loop_peaking``).
+
+Nmos region slower than the pmos region
+---------------------------------------
+
+With 133 uA upper folding sources the delay spread over the four common modes was 300 to 350 ps at tt,
+sf_cold, ss_hot and ff_cold. The nmos pair draws its tail from the upper folding sources, so in the nmos
+region the lower folding mirror ran at 73 uA instead of 193 uA and its gate pole, loaded by two 64 um2
+sinks, slowed by the square root of that ratio. Raising the upper folding sources to 200 uA (the sinks then
+run at 140 uA to 260 uA) brought the spread to 93 to 227 ps over the five corners, for about 120 uA more
+supply current.
+
+Offset sigma close to the limit at 0.2 V
+----------------------------------------
+
+With 42 um2 pmos pair devices the offset sigma at 0.2 V was 4.1 mV over 80 fixed-seed samples. A
+sensitivity run (1 mV on each gate in turn) ranked the pair first, then the lower sinks and the upper
+sources. Doubling the pmos pair to 168 um by 0.5 um (84 um2, same w/l) gave 3.7 mV. A larger tail (180 uA)
+gave 2.9 mV too but slowed the nmos region by another 100 ps, so it was not kept.
+
+Systematic offset from the buffer threshold
+-------------------------------------------
+
+The buffer's first inverter had regular-threshold devices sized for a 0.90 V trip point, while the
+summing stage's output rests at the output inverter's trip point (about 0.95 V at tt, and elsewhere at
+other corners). The mean offset was -4.5 mV and the rise and fall delays differed by up to 160 ps at
+ss_hot. The first buffer inverter is now a copy of the output inverter, and the mean offset over 80
+samples is -0.5 mV with a sigma of 2.9 mV.
+
+Upper folding sources short of headroom
+---------------------------------------
+
+After the upper cascodes were halved to 20 um, the upper folding nodes rose to 1.60 V at tt, leaving
+0.2 V across the 200 uA sources. The cascode gate diode was narrowed from 2.5 um to 1.4 um, which puts
+0.22 to 0.26 V across them at ss_cold and 0.26 to 0.32 V at ff_cold over the whole common-mode range.
+The lower cascode gate diode was narrowed from 0.7 um to 0.5 um for the same reason, and the lower
+folding nodes now sit at 0.28 to 0.33 V.
