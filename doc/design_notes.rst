@@ -63,3 +63,60 @@ After the upper cascodes were halved to 20 um, the upper folding nodes rose to 1
 0.22 to 0.26 V across them at ss_cold and 0.26 to 0.32 V at ff_cold over the whole common-mode range.
 The lower cascode gate diode was narrowed from 0.7 um to 0.5 um for the same reason, and the lower
 folding nodes now sit at 0.28 to 0.33 V.
+
+Pmos pair out of saturation at 0.1 V when hot
+---------------------------------------------
+
+The lower cascode gate first came from a strongly inverted diode, which left the lower folding nodes at
+0.23 to 0.26 V at 85 C. At 0.1 V common mode the fast pmos pair (fs, 85 C) then kept only 96 mV from
+source to drain. The gate is now a diode at the cascodes' own current density above the drop of 10 uA in
+a 14 um res_high_po. DC operating points at 0.1 V common mode gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pair source to drain (V)
+     - Lower sink drain (V)
+   * - tt
+     - 0.38
+     - 0.17
+   * - ss, 1.62 V, -20 C
+     - 0.58
+     - 0.15
+   * - fs, 1.62 V, 85 C
+     - 0.14
+     - 0.18
+   * - ff, 1.62 V, 85 C
+     - 0.20
+     - 0.17
+
+With the sinks near the edge of saturation the delay in the pmos region rose by about 90 ps at tt and
+now matches the nmos region, so the spread over the four common modes fell to 50 to 100 ps.
+
+Crossover window at 1.62 V and -20 C
+------------------------------------
+
+A DC common-mode sweep of the lane (10 mV at the pins, 0.1 V steps) at sf_cold and ss_cold shows where
+the switch hands the tail to the nmos pair and whether the nmos tail can take it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switch takes 10% to 90% of the tail
+     - Nmos tail share of the switched current
+     - Nmos tail drain at mid handover
+   * - sf_cold
+     - 0.50 V to 0.75 V
+     - 83% at 0.5 V, 92% at 0.7 V, 95% above 0.8 V
+     - 0.11 V to 0.17 V
+   * - ss_cold
+     - 0.60 V to 0.80 V
+     - 82% at 0.6 V, 89% at 0.7 V, 95% above 0.9 V
+     - 0.07 V to 0.18 V
+
+The window is open at both corners, and the total transconductance of the two pairs rises monotonically
+from 1.8 mS in the pmos region to 2.6 to 2.8 mS in the nmos region. The cm_sweep bench of the sign-off run
+found delay spreads of 86 ps (sf_cold, slowest at 1.30 V) and 62 ps (ss_cold, slowest at 1.00 V) over
+0.1 V to 1.32 V in 50 mV steps.

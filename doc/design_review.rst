@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the
+locked limits. Each finding below held for the plan, and the plan was corrected before the first circuit.
+Findings S1 and S2 came from a second reading of the plan and the specification, without simulation.
+
+The first circuit changed the summing stage's output from a floating class-AB control into a transimpedance
+stage (see the design notes). That change was reviewed the same way, by a reviewer who had only the
+specification, the plan, the first review and a description of the change, and who worked the cases by
+hand and with single-device operating points (findings C1 to C5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A +15 mV offset on 100 mV data was modelled as a fixed time shift. In weak inversion the steered
+       current follows tanh(Vd/2nUT), so one edge is driven by 35 mV and the other by 65 mV, about
+       290 ps of pulse-width change that a time shift misses.
+     - serious
+     - The model tabulates delay against overdrive, common mode and edge direction at each corner, so an
+       offset moves the two edges oppositely, and it adds the flip-flop's setup, hold and clock path.
+     - ``model_delay`` row; model test at 100 mV with a forced +15 mV offset (pending with the model)
+   * - R2
+     - The crossover sat on the 0.9 V test point at tt and had about 60 mV of reference range at
+       1.62 V and -20 C, where the pmos tail kept under 0.15 V.
+     - serious
+     - ``vref`` comes from a replica of the pmos tail and pair, so the switch takes the tail as the tail
+       runs out of headroom at every corner. The pairs run near weak inversion and the switch's well is
+       at its source.
+     - DC common-mode sweeps at sf_cold and ss_cold (design notes); ``cm_spread`` row at every corner
+   * - R3
+     - With 16 um2 pmos pair devices the offset sigma at 0.2 V came to 4.2 to 4.9 mV, so a 30-sample
+       estimate would fail the 5 mV limit on 8% to 42% of seed sets.
+     - serious
+     - Pmos pair of at least 40 um2 (84 um2 as built), regular-threshold folding devices of at least
+       64 um2 and 100 um2, 3.5 mV target in each region.
+     - ``offset_sigma`` row at 0.2 V and 1.2 V
+   * - R4
+     - With the switch gate at vdd no pair works at vdd - 0.3 V, so a measure or the model exits non-zero,
+       which counts as a crash and not a catch. A fault patched into a drawn block's schematic alone never
+       reaches the simulated netlist.
+     - serious
+     - A missing or reversed edge prints a failing figure and exits 0; the model counts a dead common
+       mode as errors; a fault on a drawn block patches the schematic and the layout script together.
+     - measure tests for missing and reversed edges; fault entries (pending with the faults)
+   * - R5
+     - The termination runs from 84.5 ohm to 115.9 ohm over the corners, so a fixed source amplitude gave
+       91.6 to 107.4 mV at the pins.
+     - moderate
+     - The amplitude is defined at the pins. Each deck measures the divider at its own corner with an
+       operating point and sets the source from it.
+     - ``swing`` row: the received swing at least 98 mV at every corner
+   * - R6
+     - A raw file cut at a record boundary still locked on the preamble and reported 0 errors in 84 bits.
+     - moderate
+     - The checker needs exactly 127 compared bits, and the reader checks the point count and the last
+       time against the planned stop.
+     - reader test with a raw file written by ngspice and cut at a record boundary
+   * - R7
+     - An analog configuration with only DRC, LVS and area rows stops with no bench-measured row, and it
+       cannot include the models-kind limits.
+     - moderate
+     - Each drawn leaf gets its own analog configuration with the five corners and the delay row with
+       only that leaf drawn; area is a goal.
+     - the analog configurations (pending with the layout)
+   * - R8
+     - The pad network adds 33 ps from the source to the pins. Counting delay from the source would use
+       7% to 12% of the model's 15% agreement before any modelling error.
+     - minor
+     - Every delay is measured from the differential zero crossing at the pins.
+     - ``delay`` bench; ``model_delay`` row
+   * - R9
+     - The planned layout fault (exchanged gates) is one that sign-off plants itself.
+     - minor
+     - A fault special to this design: the pmos pair's well strapped to vdd, or a dummy's gate left on
+       an input.
+     - LVS of rx_input (pending with the layout)
+   * - R10
+     - An upper folding source under 113 uA lets its cascode cut off on a 200 mV step in the nmos region;
+       the bias needed seven branches; buffer and flip-flop had been given 90 uA.
+     - minor
+     - Upper folding sources of at least 133 uA (200 uA as built), bias and buffer budgets corrected.
+     - ``power`` row
+   * - S1
+     - A delay deck that finds no valid edge at any common mode prints the window as every delay, so the
+       spread is 0 ps and passes.
+     - serious
+     - Any missing or reversed edge makes the spread the window length, which fails every spread row.
+     - measure tests with one edge, all edges missing and all edges reversed
+   * - S2
+     - PRBS data at 100 mV is never run at the common mode where the crossover makes the lane slowest, so
+       data can fail there with every row met.
+     - moderate
+     - PRBS7 at 100 mV runs at every 0.1 V from 0.3 V up, and at vdd - 0.5 V and vdd - 0.4 V, besides the
+       four specified common modes.
+     - ``prbs7_cm`` row at every corner
+   * - C1
+     - The lower cascode gate came from a strongly inverted diode, so the lower folding nodes sat at 0.35 to
+       0.45 V at 85 C. At 0.1 V common mode the fast pmos pair then kept 35 to 40 mV across it at fs and
+       85 C, lost saturation and about 70% of its transconductance.
+     - serious
+     - The lower cascode gate is a diode at the cascodes' current density above a 10 uA drop across a
+       res_high_po, so the folding nodes sit at 0.16 to 0.21 V and the pair keeps at least 0.14 V at
+       fs, 85 C and 0.1 V.
+     - ``prbs7`` and ``delay`` at 0.1 V at every corner; crossing runs at fs_hot and ff_hot (pending)
+   * - C2
+     - The transimpedance stage is a feedback amplifier, and the plan had no stability row. Pins-to-output
+       peaking cannot show it, because the input stage's pole hides the inner loop. A hand model gave
+       43 to 57 degrees of margin.
+     - serious
+     - A loop bench injects test currents into the two loop nodes and takes the return ratio of the output
+       inverter from the two-node admittance matrix. The stage has a single DC solution and every bias is
+       mirrored from ``ibias``, so it needs no start-up row.
+     - ``loop_phase_margin`` row, at least 45 degrees at every corner
+   * - C3
+     - The first cut's delay spread was 227 ps at ss_hot with the nmos region 110 ps slower, which left
+       little room for extraction.
+     - moderate
+     - With the C1 bias the lower sinks run near the edge of saturation in both regions and the spread fell
+       to under 110 ps at every corner.
+     - ``delay_spread`` and ``cm_spread`` rows
+   * - C4
+     - The output inverter draws about 100 uA at rest at tt, over the plan's 64 uA for the class-AB output,
+       and the power budget was stale.
+     - minor
+     - Budget revised to about 690 uA at tt; the power row still holds.
+     - ``power`` row
+   * - C5
+     - The offset table gave 1.3 mV and 1.2 mV for the folding devices, where the built currents give
+       1.9 mV and 1.5 mV, for 3.1 mV in all.
+     - minor
+     - Offset table revised from a sensitivity run; the pmos pair was doubled to 84 um2.
+     - ``offset_sigma`` row
