@@ -63,7 +63,7 @@ On a fresh machine:
 
 `.ci/run` installs the Python packages, runs both and prints `signoff/pending`.
 
-The whole run, with the tests, took TIMING on this machine with 8 cores. One PRBS7 transient at ss_cold
+`.ci/run` on a clean clone (tests, stimuli, the whole sign-off run with its planted fault) took 5 minutes of wall time and 36 minutes of CPU time on this machine with 8 cores, of which `signoff run` took 288 s. It has not been timed on fewer cores. One PRBS7 transient at ss_cold
 takes 19 s of one core.
 
 ## Budgets
