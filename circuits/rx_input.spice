@@ -2,7 +2,7 @@
 .subckt rx_input inp inn fnp fnn fpp fpn vbp vref vdd vss
 
 * pmos pair, own well at csp
-xmp1 fpp inp csp csp sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=12 ad=24.4 as=28.4 pd=170 ps=198 $ 84 um2 for 1.7 mV sigma; w/l 336 holds 60 uA near weak inversion
+xmp1 fpp inp csp csp sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=12 ad=24.4 as=28.4 pd=170 ps=198 $ 84 um2: 1.2 mV of offset sigma each; w/l 336 holds 60 uA near weak inversion
 xmp2 fpn inn csp csp sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=12 ad=24.4 as=28.4 pd=170 ps=198 $ as xmp1
 
 * pmos tail
@@ -17,7 +17,7 @@ xmnd nsw nsw vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2
 xmnt csn nsw vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ 1:1 with xmnd
 
 * nmos pair
-xmn1 fnp inp csn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ 16 um2 for 1.9 mV sigma; w/l 256 for weak inversion
+xmn1 fnp inp csn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ 16 um2: 1.3 mV of offset sigma each; w/l 256 for weak inversion
 xmn2 fnn inn csn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ as xmn1
 
 * wire estimates

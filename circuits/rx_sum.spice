@@ -14,7 +14,7 @@ xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=1 ad=2.18 as=2.18 pd=1
 xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6 $ 10 uA into the lower cascode diode
 
 * cascode gate bias
-xmbcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ strong inversion leaves about 0.3 V across each upper source
+xmbcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ strong inversion leaves 0.21 to 0.26 V across each upper source at 1.62 V
 xmbcn vcn vcn ncr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same current density as xmcn1, so the lower folding nodes sit at the drop across xrcn
 xrcn ncr vss vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 0.17 V at 10 uA: low enough for the pmos pair at 0.1 V, fast pmos and 85 C
 
@@ -24,7 +24,7 @@ xmrt nrs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=1 ad=2.18 as=2.18 pd=1
 xmrp vref vref nrs nrs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/50 of the switch, well at its source
 
 * upper folding sources
-xmup1 fnn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=21.8 as=26.1 pd=154 ps=184 $ 200 uA: the sinks keep 140 uA with the whole tail on the nmos pair; 150 um2 for 1 mV sigma
+xmup1 fnn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=21.8 as=26.1 pd=154 ps=184 $ 200 uA: the sinks keep 140 uA with the whole tail on the nmos pair; 150 um2: 1.1 mV of offset sigma each
 xmup2 fnp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=21.8 as=26.1 pd=154 ps=184 $ as xmup1
 
 * upper cascodes
@@ -32,16 +32,16 @@ xmcp1 b1 vcp fnn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35
 xmcp2 sum vcp fnp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ as xmcp1
 
 * lower folding mirror, diode side at b1
-xmdn1 fpn b1 vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ 64 um2 and l = 1 um for 1.3 mV sigma
+xmdn1 fpn b1 vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ 64 um2 and l = 1 um: 1.2 mV of offset sigma each at 0.2 V
 xmdn2 fpp b1 vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ as xmdn1
 
 * lower cascodes
-xmcn1 b1 vcn fpn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ carries up to 260 uA; 6 um2 keeps it under 0.4 mV of offset
+xmcn1 b1 vcn fpn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ carries up to 260 uA; 6 um2 holds it to 0.8 mV of offset sigma
 xmcn2 sum vcn fpp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ as xmcn1
 
 * transimpedance feedback
 * sum rests at the output stage's own trip point, so rx_buf (a scaled copy) sees no systematic offset
-xrf sum out vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm: gain of 10 ahead of the inverter offsets, loop settles in 0.3 ns
+xrf sum out vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm: a gain of 10 ahead of the inverter offsets, loop crossover near 0.85 GHz at tt
 
 * class-ab output stage
 xmop out sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold: both devices conduct at 1.62 V, ss
