@@ -67,32 +67,42 @@ folding nodes now sit at 0.28 to 0.33 V.
 Pmos pair out of saturation at 0.1 V when hot
 ---------------------------------------------
 
-The lower cascode gate first came from a strongly inverted diode, which left the lower folding nodes at
-0.23 to 0.26 V at 85 C. At 0.1 V common mode the fast pmos pair (fs, 85 C) then kept only 96 mV from
-source to drain. The gate is now a diode at the cascodes' own current density above the drop of 10 uA in
-a 14 um res_high_po. DC operating points at 0.1 V common mode gave these figures:
+The lower cascode gate first came from a strongly inverted diode (nfet_01v8_lvt 0.5/2 um at 10 uA), which
+left the lower folding nodes at 0.34 to 0.41 V. At 0.1 V common mode the fast pmos pair then kept only
+39 mV from source to drain at fs, 1.62 V and 85 C, and 66 mV at ff, 1.62 V and 85 C. The gate is now a
+diode at the cascodes' own current density above the drop of 10 uA in a 14 um res_high_po. DC operating
+points of the lane at 0.1 V common mode gave these figures before and after:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Pair source to drain (V)
-     - Lower sink drain (V)
+     - Pair source to drain, before (V)
+     - Pair source to drain, after (V)
+     - Lower sink drain, after (V)
    * - tt
+     - 0.23
      - 0.38
-     - 0.17
-   * - ss, 1.62 V, -20 C
-     - 0.58
-     - 0.15
-   * - fs, 1.62 V, 85 C
-     - 0.14
      - 0.18
-   * - ff, 1.62 V, 85 C
+   * - ss, 1.62 V, -20 C
+     - 0.36
+     - 0.57
+     - 0.15
+   * - ss, 1.62 V, 85 C
+     - 0.14
+     - 0.34
      - 0.20
+   * - fs, 1.62 V, 85 C
+     - 0.04
+     - 0.14
+     - 0.19
+   * - ff, 1.62 V, 85 C
+     - 0.07
+     - 0.19
      - 0.17
 
 With the sinks near the edge of saturation the delay in the pmos region rose by about 90 ps at tt and
-now matches the nmos region, so the spread over the four common modes fell to 50 to 100 ps.
+now matches the nmos region, so the spread over the four common modes in the sign-off run is 50 to 97 ps.
 
 Crossover window at 1.62 V and -20 C
 ------------------------------------

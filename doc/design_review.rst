@@ -107,8 +107,8 @@ hand and with single-device operating points (findings C1 to C5).
        85 C, lost saturation and about 70% of its transconductance.
      - serious
      - The lower cascode gate is a diode at the cascodes' current density above a 10 uA drop across a
-       res_high_po, so the folding nodes sit at 0.16 to 0.21 V and the pair keeps at least 0.14 V at
-       fs, 85 C and 0.1 V.
+       res_high_po, so the folding nodes sit at 0.15 to 0.20 V and the pair keeps 0.14 V at fs,
+       1.62 V, 85 C and 0.1 V.
      - ``prbs7`` and ``delay`` at 0.1 V at every corner; crossing runs at fs_hot and ff_hot (pending)
    * - C2
      - The transimpedance stage is a feedback amplifier, and the plan had no stability row. Pins-to-output
