@@ -85,7 +85,7 @@ points of the lane at 0.1 V common mode gave these figures before and after:
      - 0.38
      - 0.18
    * - ss, 1.62 V, -20 C
-     - 0.36
+     - 0.42
      - 0.57
      - 0.15
    * - ss, 1.62 V, 85 C
