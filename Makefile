@@ -1,7 +1,11 @@
 PYTHON ?= python3
 STIMULI := build/stim/prbs7.inc build/stim/delay.inc build/stim/cm_sweep.inc
+LAYOUTS := build/layout/rx_input.gds build/layout/rx_sum.gds
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all stim signoff test clean
+.PHONY: all stim layout signoff crossings test clean
 
 all: signoff
 
@@ -10,8 +14,21 @@ stim: $(STIMULI)
 $(STIMULI): onda_rail/stimulus.py onda_rail/prbs.py
 	$(PYTHON) -m onda_rail.stimulus build/stim
 
-signoff: stim
-	signoff run signoff/onda_rail.toml
+# magic in batch mode goes on after a script error, so the rule judges its output
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../$< </dev/null > $*.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout $* was not written" >&2; exit 1; }
+
+# every configuration runs, and the first failure sets the exit status
+signoff: stim layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+crossings: stim layout
+	signoff run crossings/crossings.toml
 
 test:
 	$(PYTHON) -m pytest -q tests
