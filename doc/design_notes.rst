@@ -26,7 +26,7 @@ The fix closes the summing node into a transimpedance stage: the output inverter
 pair) drives ``out``, and a 10 kohm res_high_po feeds ``out`` back to the summing node. The node rests at
 the inverter's own trip point, every node but ``out`` stays within about 0.2 V of its rest point, and the
 inverter offsets sit behind a gain of about 10. The delay became 0.53 to 0.55 ns at tt and 0.2 V. The stage
-is a feedback amplifier, so it has its own stability row (``loop_peaking``).
+is a feedback amplifier, so it has its own stability row (``loop_phase_margin``).
 
 Nmos region slower than the pmos region
 ---------------------------------------
@@ -130,3 +130,50 @@ The window is open at both corners, and the total transconductance of the two pa
 from 1.8 mS in the pmos region to 2.6 to 2.8 mS in the nmos region. The cm_sweep bench of the sign-off run
 found delay spreads of 86 ps (sf_cold, slowest at 1.30 V) and 62 ps (ss_cold, slowest at 1.00 V) over
 0.1 V to 1.32 V in 50 mV steps.
+
+Crossing corners
+----------------
+
+Before the core was drawn, ``make crossings`` (``signoff run crossings/crossings.toml``) ran the delay
+bench, the loop bench and PRBS7 at 0.1 V and vdd - 0.3 V at the five corners that cross the
+specification's ranges, on the schematic with estimated wire loads. Every figure met the limits of the
+sign-off corners, so no block was changed and no row was added. The delays are the worse of rise and fall
+at 0.1 V and vdd - 0.3 V (1.32 V, or 1.68 V at 1.98 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PRBS7 errors at 0.1 V and vdd - 0.3 V
+     - Delay at 0.1 V and vdd - 0.3 V (ps)
+     - Delay spread (ps)
+     - Loop phase margin (degrees)
+   * - fs, 1.62 V, -20 C
+     - 0, 0
+     - 667, 772
+     - 109
+     - 81.0, 78.5
+   * - fs, 1.62 V, 85 C
+     - 0, 0
+     - 928, 915
+     - 60
+     - 94.5, 87.6
+   * - ff, 1.62 V, 85 C
+     - 0, 0
+     - 807, 828
+     - 53
+     - 94.1, 86.5
+   * - ss, 1.62 V, 85 C, low resistors and capacitors
+     - 0, 0
+     - 907, 904
+     - 42
+     - 94.3, 86.2
+   * - ff, 1.98 V, -20 C, high resistors and capacitors
+     - 0, 0
+     - 515, 620
+     - 117
+     - 81.6, 78.8
+
+The largest spread comes with fast devices and high resistors at 1.98 V, where vdd - 0.3 V reaches 1.68 V
+and the nmos pair alone carries the tail. The slowest edges come with fast nmos and slow pmos devices when
+hot (928 ps at 0.1 V).

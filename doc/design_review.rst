@@ -10,6 +10,10 @@ stage (see the design notes). That change was reviewed the same way, by a review
 specification, the plan, the first review and a description of the change, and who worked the cases by
 hand and with single-device operating points (findings C1 to C5).
 
+After release 1 the plan for the drawn core and the model was reviewed by one reviewer who had the
+specification, the plan, the tool notes, the locked limits and the built project, and who extracted single
+kit devices with Magic (findings R11 to R14).
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 10 30 20
@@ -138,3 +142,36 @@ hand and with single-device operating points (findings C1 to C5).
      - minor
      - Offset table revised from a sensitivity run; the pmos pair was doubled to 84 um2.
      - ``offset_sigma`` row
+   * - R11
+     - The model's agreement row compared the model with the ±100 mV step at 0.2 V and tt, which is one of
+       the lane transients that its delay table came from, so it read near 0% whatever the model did with
+       offset, short bits, jitter or the sampler.
+     - serious
+     - ``model_delay`` is the worst per-edge error over the 200 mV step and every edge of a PRBS7 record at
+       100 mV with +15 mV of offset, both run by the model bench itself, and 100% when an edge is missing.
+       No table entry is compared with the run that made it.
+     - ``model_delay`` row (pending with the model)
+   * - R12
+     - A table of symmetric steps cannot give the delay of an offset edge. With +15 mV the lane sees +65 and
+       -35 mV, so a falling edge starts from 0.75 of the tail current where the ±35 mV entry starts from
+       0.48, and the difference approaches 290 ps against the 95 ps that 15% allows.
+     - moderate
+     - The front-end delay is tabulated against the level before and after each edge (steps from -a to +b),
+       the offset comparison is part of ``model_delay``, and the offset is scaled by the divider.
+     - ``model_delay`` row (pending with the model)
+   * - R13
+     - Extraction writes one device per finger, so an extracted bench holds several times the schematic's
+       MOSFET instances. A model fault aimed at ``prbs15_model`` would rerun the model bench at five corners
+       on a share of the cores and push CI past 30 minutes.
+     - serious
+     - The model-moving fault is a slip that acts at 0.2 V, aimed at ``model_delay``, which runs at tt
+       alone. Each corner's block benches run in as few ngspice runs as possible.
+     - CPU time of one extracted PRBS7 transient and of the whole CI run, recorded in the README
+   * - R14
+     - With nf = 12 in ABBA over BAAB the pmos pair's units have three fingers, so the rows end on ``fpp``
+       and ``fpn``. An end dummy there has its drain on a signal net, sign-off's LVS drops only dummies
+       whose drain, gate and source are one net, and LVS fails before any fault is planted.
+     - moderate
+     - Two-finger units (six each, ABBAAB over BAABBA), so every row ends on ``csp``, and every dummy has
+       its drain, gate and source on one net.
+     - LVS of rx_input; the first LVS of the drawn block is in the design notes
