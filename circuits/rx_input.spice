@@ -19,9 +19,4 @@ xmnt csn nsw vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2
 * nmos pair
 xmn1 fnp inp csn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ 16 um2: 1.3 mV of offset sigma each; w/l 256 for weak inversion
 xmn2 fnn inn csn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ as xmn1
-
-* wire estimates
-cw1 csp vss 15f
-cw2 csn vss 10f
-cw3 nsw vss 10f
 .ends rx_input
