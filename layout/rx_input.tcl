@@ -49,10 +49,15 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # pmos pair row: dummy, six two-finger units, dummy (pitch 0.79)
-# every dummy's gate and both end strips go to the csp ring
+# each dummy's gate goes to its end strip, which is csp
 device rx_input_pmos_row sky130_fd_pr__pfet_01v8_lvt {w 14 l 0.5 nf 14 topc 1 botc 0}
 foreach side {-1 1} {
-    rect li [expr {$side * 5.135 - 0.25}] 7.055 [expr {$side * 5.135 + 0.25}] 7.74
+    rect li [expr {$side * 5.615}] 6.84 [expr {$side * 5.445}] 7.225
+    rect li [expr {$side * 5.615}] 7.055 [expr {$side * 4.885}] 7.225
+}
+
+# well ring to the end strips
+foreach side {-1 1} {
     rect li [expr {$side * 6.1}] -0.5 [expr {$side * 5.5}] 0.5
 }
 
@@ -76,6 +81,8 @@ foreach k {1 2 3 4} {
 # current switch, gates joined
 device rx_input_switch sky130_fd_pr__pfet_01v8_lvt {w 10 l 0.35 nf 10 topc 1 botc 0}
 rect m1 -3.035 5.025 3.035 5.255
+
+# well ring to the end strips
 foreach side {-1 1} {
     rect li [expr {$side * 3.77}] -0.5 [expr {$side * 3.2}] 0.5
 }
