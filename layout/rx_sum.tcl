@@ -1,0 +1,388 @@
+drc off
+snap internal
+
+# drawing helpers, all in um
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc label_port {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# a tap band with its contact, li and metal1 stacked
+proc tap_band {diff contact x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    set inner [list [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]]
+    rect $contact {*}$inner
+    rect mcon {*}$inner
+}
+
+proc guard {diff contact x1 y1 x2 y2} {
+    set t 0.41
+    tap_band $diff $contact $x1 $y1 $x2 [expr {$y1 + $t}]
+    tap_band $diff $contact $x1 [expr {$y2 - $t}] $x2 $y2
+    tap_band $diff $contact $x1 $y1 [expr {$x1 + $t}] $y2
+    tap_band $diff $contact [expr {$x2 - $t}] $y1 $x2 $y2
+}
+
+# devices from the kit generators, one subcell each
+
+proc device {name model x y w l nf {top 1} {bottom 0}} {
+    global geom
+    load rx_sum_$name
+    box values 0 0 0 0
+    set params [dict merge [sky130::${model}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc $top botc $bottom]]
+    sky130::${model}_draw $params
+    if {[string match *pfet* $model]} {set diff pdiff; set gap 0.32} else {set diff ndiff; set gap 0.275}
+
+    # a gate contact on one side only moves the device off the cell origin
+    box values -100um -100um 100um 100um
+    select area $diff
+    set bounds [select bbox]
+    select clear
+    set shift [magic::i2u [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]]
+    set origin [expr {$y - $shift}]
+
+    load rx_sum
+    box values ${x}um ${origin}um ${x}um ${origin}um
+    getcell rx_sum_$name child 0 0
+    set geom($name) [dict create x $x y $y w $w l $l nf $nf \
+        pitch [expr {$l + 0.29}] gap $gap half [expr {max($l - 0.04, 0.29) / 2.0}]]
+}
+
+proc resistor {name x y l} {
+    load rx_sum_$name
+    box values 0 0 0 0
+    set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+        [list l $l guard 0]]
+    sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+    load rx_sum
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell rx_sum_$name child 0 0
+}
+
+proc g {name key} {
+    global geom
+    return [dict get $geom($name) $key]
+}
+
+# x of source/drain strip k, x of gate k, y of the gate row (top or bottom)
+proc sx {name k} {
+    expr {[g $name x] + ($k - [g $name nf] / 2.0) * [g $name pitch]}
+}
+
+proc gx {name k} {
+    expr {[g $name x] + ($k + 0.5 - [g $name nf] / 2.0) * [g $name pitch]}
+}
+
+proc gy {name {side top}} {
+    set offset [expr {[g $name w] / 2.0 + [g $name gap]}]
+    if {$side eq "top"} {
+        return [expr {[g $name y] + $offset}]
+    }
+    return [expr {[g $name y] - $offset}]
+}
+
+# metal2 strap across a device with a via on each listed strip
+proc strap {name y strips {left {}} {right {}}} {
+    set xs {}
+    foreach k $strips {
+        lappend xs [sx $name $k]
+        via1 [sx $name $k] $y
+    }
+    if {$left eq {}} {set left [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]}
+    if {$right eq {}} {set right [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]}
+    hwire m2 $y $left $right 0.4
+}
+
+# metal1 bar over gates k1..k2, widened away from the device to carry a via
+proc gate_bar {name k1 k2 {side top} {to {}}} {
+    set y [gy $name $side]
+    set x1 [expr {[gx $name $k1] - [g $name half]}]
+    set x2 [expr {[gx $name $k2] + [g $name half]}]
+    if {$to ne {}} {set x2 $to}
+    if {$side eq "top"} {
+        rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.415}]
+        return [expr {$y + 0.255}]
+    }
+    rect m1 $x1 [expr {$y - 0.415}] $x2 [expr {$y + 0.115}]
+    return [expr {$y - 0.255}]
+}
+
+# strip k joined to gate k2 (diodes and dummies)
+proc tie {name k k2 {side top}} {
+    set x [sx $name $k]
+    set xg [gx $name $k2]
+    set y [gy $name $side]
+    set h [g $name half]
+    rect m1 [expr {min($x - 0.115, $xg - $h)}] [expr {$y - 0.115}] \
+        [expr {max($x + 0.115, $xg + $h)}] [expr {$y + 0.115}]
+    if {$side eq "top"} {
+        rect m1 [expr {$x - 0.115}] [g $name y] [expr {$x + 0.115}] $y
+    } else {
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [g $name y]
+    }
+}
+
+# strip k extended to height y
+proc extend {name k y} {
+    set x [sx $name $k]
+    set yc [g $name y]
+    if {$y > $yc} {
+        rect m1 [expr {$x - 0.115}] $yc [expr {$x + 0.115}] $y
+    } else {
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yc
+    }
+}
+
+load rx_sum
+box values 0 0 0 0
+
+# nmos bias row
+device xmb0 sky130_fd_pr__nfet_01v8 2.0 3.8 4 1 1
+device xmb3 sky130_fd_pr__nfet_01v8 4.6 4.0 3.6 1 1
+device xmb2 sky130_fd_pr__nfet_01v8 7.2 3.8 4 1 1
+device xmb1 sky130_fd_pr__nfet_01v8 9.8 3.8 4 1 1
+device xmbcn sky130_fd_pr__nfet_01v8_lvt 24.0 3.8 1 0.3 1
+
+# lower folding sinks: ABBAABBA units of two fingers, dummy fingers at both ends
+device xmdn sky130_fd_pr__nfet_01v8 13.1 11.3 8 1 18
+
+# lower cascodes and output nmos
+device xmcn1 sky130_fd_pr__nfet_01v8_lvt 17.0 19.4 5 0.3 4
+device xmcn2 sky130_fd_pr__nfet_01v8_lvt 20.6 19.4 5 0.3 4
+device xmon sky130_fd_pr__nfet_01v8 23.2 18.725 2 0.15 1
+
+# resistors, lengths from the schematic
+resistor xrf 26.8 15.0 8.96
+resistor xrcn 28.6 10.3 12.49
+
+# upper cascodes and output pmos
+device xmcp1 sky130_fd_pr__pfet_01v8_lvt 17.0 28.5 5 0.35 4
+device xmcp2 sky130_fd_pr__pfet_01v8_lvt 20.6 28.5 5 0.35 4
+device xmop sky130_fd_pr__pfet_01v8_lvt 23.2 28.5 4 0.35 1 0 1
+
+# upper folding sources: ABBAABBAAB units of two fingers, dummy fingers at both ends
+device xmup sky130_fd_pr__pfet_01v8 16.0 40.3 15 1 22
+
+# pmos bias
+device xmbp sky130_fd_pr__pfet_01v8 32.2 44.05 7.5 1 1
+device xmb5 sky130_fd_pr__pfet_01v8 34.8 44.05 7.5 1 1
+device xmrt sky130_fd_pr__pfet_01v8 34.8 34.0 7.5 1 1
+device xmbcp sky130_fd_pr__pfet_01v8_lvt 32.2 30.3 1.4 1 1
+
+# replica pair device in its own well at nrs
+device xmrp sky130_fd_pr__pfet_01v8_lvt 39.6 34.0 2 0.35 1
+
+# wells and guard rings
+rect nwell 0 24.0 37.2 49.9
+guard nsd nsc 0.3 24.3 36.9 49.6
+guard psd psc 0 0 30.0 23.61
+rect nwell 38.5 31.2 40.7 36.0
+tap_band nsd nsc 38.9 31.6 40.3 32.01
+
+# vss: bias sources to the ring
+foreach name {xmb0 xmb3 xmb2 xmb1} {
+    extend $name 1 0.2
+}
+strap xmdn 8.0 {0 1 3 5 7 9 11 13 15 17 18} 0.2
+via1 0.205 8.0
+tie xmdn 0 0
+tie xmdn 18 17
+
+# folding sinks, A = xmdn1 (fpn), B = xmdn2 (fpp)
+strap xmdn 12.8 {2 8 10 16}
+strap xmdn 10.4 {4 6 12 14}
+
+# b1: sink gates, cascode drains
+set yb1 [gate_bar xmdn 1 16]
+via1 15.7 $yb1
+hwire m2 $yb1 15.7 16.2
+via2 16.2 $yb1
+strap xmcn1 20.4 {1 3} 16.0
+via2 16.2 20.4
+strap xmcp1 26.7 {1 3} 16.0
+via2 16.2 26.7
+vwire m3 16.2 $yb1 26.7
+
+# folding inputs
+strap xmcn1 17.5 {0 2 4}
+via2 17.3 17.5
+via2 17.3 12.8
+vwire m3 17.3 12.8 17.5
+strap xmcn2 17.5 {0 2 4}
+via2 19.5 17.5
+via2 19.5 10.4
+vwire m3 19.5 10.4 17.5
+
+strap xmup 33.6 {2 8 10 16 18}
+strap xmup 34.8 {4 6 12 14 20}
+strap xmcp1 30.3 {0 2 4}
+via2 17.3 30.3
+via2 17.3 33.6
+vwire m3 17.3 30.3 33.6
+strap xmcp2 30.3 {0 2 4}
+via2 20.3 30.3
+via2 20.3 34.8
+vwire m3 20.3 30.3 34.8
+
+# sum: cascode drains, inverter gates, feedback resistor
+strap xmcn2 20.4 {1 3} {} 26.9
+via1 26.8 20.4
+set ysumn [expr {[gy xmon top] + 0.45}]
+rect m1 [expr {23.2 - 0.13}] [expr {[gy xmon top] - 0.115}] [expr {23.2 + 0.13}] $ysumn
+via1 23.2 20.4
+strap xmcp2 26.7 {1 3} {} 21.2
+via2 21.0 20.4
+via2 21.0 26.7
+vwire m3 21.0 20.4 26.7
+set ysump [gate_bar xmop 0 0 bottom]
+via1 23.2 $ysump
+hwire m2 $ysump 23.2 23.7
+via2 23.7 $ysump
+via2 23.7 20.4
+vwire m3 23.7 20.4 $ysump
+
+# out: inverter drains and the far end of xrf
+via1 [sx xmon 0] 18.3
+hwire m2 18.3 [sx xmon 0] 24.5
+via2 24.5 18.3
+via1 [sx xmop 0] 29.8
+hwire m2 29.8 [sx xmop 0] 24.5
+via2 24.5 29.8
+via1 26.8 9.2
+hwire m2 9.2 24.5 26.8
+via2 24.5 9.2
+vwire m3 24.5 9.2 29.8
+
+# output nmos source and xrcn to vss
+rect m1 [expr {[sx xmon 1] - 0.115}] 17.9 28.725 18.2
+rect m1 28.475 18.5 28.725 23.4
+
+# vdd: source strips to the ring
+strap xmup 46.8 {0 1 3 5 7 9 11 13 15 17 19 21 22} 0.5 36.7
+via1 0.505 46.8
+via1 36.705 46.8
+via1 [sx xmbp 1] 46.8
+via1 [sx xmb5 0] 46.8
+tie xmup 0 0
+tie xmup 22 21
+extend xmbcp 1 27.14
+extend xmrt 0 27.14
+via1 [sx xmop 1] 27.3
+via1 [sx xmbcp 1] 27.3
+via1 [sx xmrt 0] 27.3
+via1 36.705 27.3
+hwire m2 27.3 [sx xmop 1] 36.705
+
+# vbp: source gates, pmos master, mirrors
+set yvbp [gate_bar xmup 1 20]
+set ybias [gate_bar xmbp 0 0 top [expr {[gx xmb5 0] + [g xmb5 half]}]]
+tie xmbp 0 0
+via1 28.5 $yvbp
+via1 32.2 $ybias
+hwire m2 $yvbp 28.5 32.6
+via2 32.6 $ybias
+set yrt [gate_bar xmrt 0 0]
+via1 34.8 $yrt
+hwire m2 $yrt 32.6 34.8
+via2 32.6 $yrt
+via1 [sx xmb1 0] 4.2
+hwire m2 4.2 [sx xmb1 0] 32.6
+via2 32.6 4.2
+vwire m3 32.6 4.2 $ybias
+
+# vcp: cascode gates, diode and sink
+set yvcp [gate_bar xmcp1 0 3 top [expr {[gx xmbcp 0] + [g xmbcp half]}]]
+tie xmbcp 0 0
+via1 31.0 $yvcp
+via2 31.0 $yvcp
+via1 [sx xmb2 0] 3.4
+hwire m2 3.4 [sx xmb2 0] 31.0
+via2 31.0 3.4
+vwire m3 31.0 3.4 $yvcp
+
+# vcn: cascode gates, diode and source
+set yvcn [gate_bar xmcn1 0 3 top [expr {[gx xmcn2 3] + [g xmcn2 half]}]]
+via1 21.4 $yvcn
+hwire m2 $yvcn 21.4 31.8
+via2 31.8 $yvcn
+via1 [sx xmb5 1] 41.0
+hwire m2 41.0 31.8 [sx xmb5 1]
+via2 31.8 41.0
+tie xmbcn 0 0
+extend xmbcn 0 5.16
+via1 [sx xmbcn 0] 5.0
+hwire m2 5.0 [sx xmbcn 0] 31.8
+via2 31.8 5.0
+vwire m3 31.8 5.0 41.0
+
+# ncr
+rect m1 [expr {[sx xmbcn 1] - 0.115}] 3.3 28.725 3.6
+
+# ibias: master diode and mirror gates
+tie xmb0 0 0
+set yib [gate_bar xmb0 0 0 top [expr {[gx xmb1 0] + [g xmb1 half]}]]
+rect m1 [expr {[sx xmb0 0] - 0.115}] [expr {[gy xmb0] - 0.115}] [expr {[gx xmb0 0] - [g xmb0 half]}] [expr {[gy xmb0] + 0.415}]
+
+# vref: mirror drain, replica diode
+via1 [sx xmb3 0] 2.6
+hwire m2 2.6 [sx xmb3 0] 33.4
+via2 33.4 2.6
+tie xmrp 0 0
+via1 [sx xmrp 0] 34.4
+hwire m2 34.4 33.4 [sx xmrp 0]
+via2 33.4 34.4
+vwire m3 33.4 2.6 34.4
+
+# nrs: replica tail drain, replica source and its well
+via1 [sx xmrt 1] 33.0
+hwire m2 33.0 [sx xmrt 1] [sx xmrp 1]
+via1 [sx xmrp 1] 33.0
+extend xmrp 1 31.8
+
+# ports
+label_port vdd m1 18.0 49.4
+label_port vss m1 15.0 0.2
+label_port fnn m2 10.0 33.6
+label_port fnp m2 10.0 34.8
+label_port fpn m2 10.0 12.8
+label_port fpp m2 10.0 10.4
+label_port out m3 24.5 12.0
+label_port ibias m1 6.0 [expr {$yib + 0.1}]
+label_port vbp m3 32.6 15.0
+label_port vref m3 33.4 15.0
+
+select top cell
+gds write rx_sum
+quit -noprompt
