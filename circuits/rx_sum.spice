@@ -16,7 +16,9 @@ xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=1 ad=2.18 as=2.18 pd=1
 * cascode gate bias
 xmbcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ strong inversion leaves 0.21 to 0.26 V across each upper source at 1.62 V
 xmbcn vcn vcn ncr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same current density as xmcn1, so the lower folding nodes sit at the drop across xrcn
-xrcn ncr vss vss sky130_fd_pr__res_high_po_0p35 l=12.49 $ about 0.17 V at 10 uA: low enough for the pmos pair at 0.1 V, fast pmos and 85 C; 14.6 kohm at tt, as the 14 um generic model gave
+* the drawn resistors extract as the 0.35 um model, which gives about 10% more than the generic one at the
+* same length; the lengths are set so that both models give the generic 14 um and 10 um values at tt
+xrcn ncr vss vss sky130_fd_pr__res_high_po_0p35 l=12.49 $ 14.6 kohm, about 0.17 V at 10 uA: low enough for the pmos pair at 0.1 V, fast pmos and 85 C
 
 * switch reference
 * replica of the tail and of one pair device; vref follows the tail's loss of headroom over corners
@@ -41,7 +43,7 @@ xmcn2 sum vcn fpp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=2.9 as=4.35
 
 * transimpedance feedback
 * sum rests at the output stage's own trip point, so rx_buf (a scaled copy) sees no systematic offset
-xrf sum out vss sky130_fd_pr__res_high_po_0p35 l=8.96 $ about 10 kohm: a gain of 10 ahead of the inverter offsets, loop crossover near 0.85 GHz at tt; 10.7 kohm at tt, as the 10 um generic model gave
+xrf sum out vss sky130_fd_pr__res_high_po_0p35 l=8.96 $ about 10 kohm (10.7 at tt): a gain of 10 ahead of the inverter offsets, loop crossover near 0.85 GHz at tt
 
 * class-ab output stage
 xmop out sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold: both devices conduct at 1.62 V, ss

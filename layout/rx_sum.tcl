@@ -56,12 +56,12 @@ proc guard {diff contact x1 y1 x2 y2} {
 
 # devices from the kit generators, one subcell each
 
-proc device {name model x y w l nf {top 1} {bottom 0}} {
+proc device {name model x y w l nf {top 1} {bottom 0} {options {}}} {
     global geom
     load rx_sum_$name
     box values 0 0 0 0
     set params [dict merge [sky130::${model}_defaults] \
-        [list w $w l $l nf $nf guard 0 topc $top botc $bottom]]
+        [list w $w l $l nf $nf guard 0 topc $top botc $bottom] $options]
     sky130::${model}_draw $params
     if {[string match *pfet* $model]} {set diff pdiff; set gap 0.32} else {set diff ndiff; set gap 0.275}
 
@@ -122,7 +122,7 @@ proc strap {name y strips {left {}} {right {}}} {
     }
     if {$left eq {}} {set left [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]}
     if {$right eq {}} {set right [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]}
-    hwire m2 $y $left $right 0.4
+    hwire m2 $y $left $right
 }
 
 # metal1 bar over gates k1..k2, widened away from the device to carry a via
@@ -179,17 +179,18 @@ device xmbcn sky130_fd_pr__nfet_01v8_lvt 24.0 3.8 1 0.3 1
 device xmdn sky130_fd_pr__nfet_01v8 13.1 11.3 8 1 18
 
 # lower cascodes and output nmos
-device xmcn1 sky130_fd_pr__nfet_01v8_lvt 17.0 19.4 5 0.3 4
-device xmcn2 sky130_fd_pr__nfet_01v8_lvt 20.6 19.4 5 0.3 4
-device xmon sky130_fd_pr__nfet_01v8 23.2 18.725 2 0.15 1
+# cascode drains and sources carry metal1 on opposite 40% ends of their strips, to keep sum light
+device xmcn1 sky130_fd_pr__nfet_01v8_lvt 17.0 19.4 5 0.3 4 1 0 {viasrc -40 viadrn +40}
+device xmcn2 sky130_fd_pr__nfet_01v8_lvt 20.6 19.4 5 0.3 4 1 0 {viasrc -40 viadrn +40}
+device xmon sky130_fd_pr__nfet_01v8 23.2 18.225 2 0.15 1
 
 # resistors, lengths from the schematic
 resistor xrf 26.8 15.0 8.96
 resistor xrcn 28.6 10.3 12.49
 
 # upper cascodes and output pmos
-device xmcp1 sky130_fd_pr__pfet_01v8_lvt 17.0 28.5 5 0.35 4
-device xmcp2 sky130_fd_pr__pfet_01v8_lvt 20.6 28.5 5 0.35 4
+device xmcp1 sky130_fd_pr__pfet_01v8_lvt 17.0 28.5 5 0.35 4 1 0 {viasrc +40 viadrn -40}
+device xmcp2 sky130_fd_pr__pfet_01v8_lvt 20.6 28.5 5 0.35 4 1 0 {viasrc +40 viadrn -40}
 device xmop sky130_fd_pr__pfet_01v8_lvt 23.2 28.5 4 0.35 1 0 1
 
 # upper folding sources: ABBAABBAAB units of two fingers, dummy fingers at both ends
@@ -229,11 +230,11 @@ set yb1 [gate_bar xmdn 1 16]
 via1 15.7 $yb1
 hwire m2 $yb1 15.7 16.2
 via2 16.2 $yb1
-strap xmcn1 20.4 {1 3} 16.0
-via2 16.2 20.4
-strap xmcp1 26.7 {1 3} 16.0
-via2 16.2 26.7
-vwire m3 16.2 $yb1 26.7
+strap xmcn1 20.9 {1 3} 16.0
+via2 16.2 20.9
+strap xmcp1 27.0 {1 3} 16.0
+via2 16.2 27.0
+vwire m3 16.2 $yb1 27.0
 
 # folding inputs
 strap xmcn1 17.5 {0 2 4}
@@ -257,21 +258,20 @@ via2 20.3 34.8
 vwire m3 20.3 30.3 34.8
 
 # sum: cascode drains, inverter gates, feedback resistor
-strap xmcn2 20.4 {1 3} {} 26.9
-via1 26.8 20.4
-set ysumn [expr {[gy xmon top] + 0.45}]
-rect m1 [expr {23.2 - 0.13}] [expr {[gy xmon top] - 0.115}] [expr {23.2 + 0.13}] $ysumn
-via1 23.2 20.4
-strap xmcp2 26.7 {1 3} {} 21.2
-via2 21.0 20.4
-via2 21.0 26.7
-vwire m3 21.0 20.4 26.7
+strap xmcn2 20.9 {1 3} {} 26.9
+via1 26.8 20.9
+rect m1 [expr {23.2 - 0.13}] [expr {[gy xmon top] - 0.115}] [expr {23.2 + 0.13}] 21.06
+via1 23.2 20.9
+strap xmcp2 27.0 {1 3} {} 21.2
+via2 21.0 20.9
+via2 21.0 27.0
+vwire m3 21.0 20.9 27.0
 set ysump [gate_bar xmop 0 0 bottom]
 via1 23.2 $ysump
 hwire m2 $ysump 23.2 23.7
 via2 23.7 $ysump
-via2 23.7 20.4
-vwire m3 23.7 20.4 $ysump
+via2 23.7 20.9
+vwire m3 23.7 20.9 $ysump
 
 # out: inverter drains and the far end of xrf
 via1 [sx xmon 0] 18.3
