@@ -147,10 +147,11 @@ proc tie {name k k2 {side top}} {
     set h [g $name half]
     rect m1 [expr {min($x - 0.115, $xg - $h)}] [expr {$y - 0.115}] \
         [expr {max($x + 0.115, $xg + $h)}] [expr {$y + 0.115}]
+    set h [expr {[g $name w] / 2.0}]
     if {$side eq "top"} {
-        rect m1 [expr {$x - 0.115}] [g $name y] [expr {$x + 0.115}] $y
+        rect m1 [expr {$x - 0.115}] [expr {[g $name y] - $h}] [expr {$x + 0.115}] $y
     } else {
-        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [g $name y]
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {[g $name y] + $h}]
     }
 }
 
@@ -158,10 +159,11 @@ proc tie {name k k2 {side top}} {
 proc extend {name k y} {
     set x [sx $name $k]
     set yc [g $name y]
+    set h [expr {[g $name w] / 2.0}]
     if {$y > $yc} {
-        rect m1 [expr {$x - 0.115}] $yc [expr {$x + 0.115}] $y
+        rect m1 [expr {$x - 0.115}] [expr {$yc - $h}] [expr {$x + 0.115}] $y
     } else {
-        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yc
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yc + $h}]
     }
 }
 
@@ -176,7 +178,8 @@ device xmb1 sky130_fd_pr__nfet_01v8 9.8 3.8 4 1 1
 device xmbcn sky130_fd_pr__nfet_01v8_lvt 24.0 3.8 1 0.3 1
 
 # lower folding sinks: ABBAABBA units of two fingers, dummy fingers at both ends
-device xmdn sky130_fd_pr__nfet_01v8 13.1 11.3 8 1 18
+# even strips (drains and the dummy ends) carry metal1 on their lower 40% only, to keep fpn and fpp light
+device xmdn sky130_fd_pr__nfet_01v8 13.1 11.3 8 1 18 1 0 {viadrn +40}
 
 # lower cascodes and output nmos
 # cascode drains and sources carry metal1 on opposite 40% ends of their strips, to keep sum light
@@ -194,7 +197,8 @@ device xmcp2 sky130_fd_pr__pfet_01v8_lvt 20.6 28.5 5 0.35 4 1 0 {viasrc +40 viad
 device xmop sky130_fd_pr__pfet_01v8_lvt 23.2 28.5 4 0.35 1 0 1
 
 # upper folding sources: ABBAABBAAB units of two fingers, dummy fingers at both ends
-device xmup sky130_fd_pr__pfet_01v8 16.0 40.3 15 1 22
+# even strips carry metal1 on their lower 30% only, to keep fnn and fnp light
+device xmup sky130_fd_pr__pfet_01v8 16.0 40.3 15 1 22 1 0 {viadrn +30}
 
 # pmos bias
 device xmbp sky130_fd_pr__pfet_01v8 32.2 44.05 7.5 1 1
@@ -222,8 +226,8 @@ tie xmdn 0 0
 tie xmdn 18 17
 
 # folding sinks, A = xmdn1 (fpn), B = xmdn2 (fpp)
-strap xmdn 12.8 {2 8 10 16}
-strap xmdn 10.4 {4 6 12 14}
+strap xmdn 10.2 {2 8 10 16}
+strap xmdn 9.1 {4 6 12 14}
 
 # b1: sink gates, cascode drains
 set yb1 [gate_bar xmdn 1 16]
@@ -239,12 +243,12 @@ vwire m3 16.2 $yb1 27.0
 # folding inputs
 strap xmcn1 17.5 {0 2 4}
 via2 17.3 17.5
-via2 17.3 12.8
-vwire m3 17.3 12.8 17.5
+via2 17.3 10.2
+vwire m3 17.3 10.2 17.5
 strap xmcn2 17.5 {0 2 4}
 via2 19.5 17.5
-via2 19.5 10.4
-vwire m3 19.5 10.4 17.5
+via2 19.5 9.1
+vwire m3 19.5 9.1 17.5
 
 strap xmup 33.6 {2 8 10 16 18}
 strap xmup 34.8 {4 6 12 14 20}
@@ -275,15 +279,15 @@ vwire m3 23.7 20.9 $ysump
 
 # out: inverter drains and the far end of xrf
 via1 [sx xmon 0] 18.3
-hwire m2 18.3 [sx xmon 0] 24.5
-via2 24.5 18.3
+hwire m2 18.3 [sx xmon 0] 25.3
+via2 25.3 18.3
 via1 [sx xmop 0] 29.8
-hwire m2 29.8 [sx xmop 0] 24.5
-via2 24.5 29.8
+hwire m2 29.8 [sx xmop 0] 25.3
+via2 25.3 29.8
 via1 26.8 9.2
-hwire m2 9.2 24.5 26.8
-via2 24.5 9.2
-vwire m3 24.5 9.2 29.8
+hwire m2 9.2 25.3 26.8
+via2 25.3 9.2
+vwire m3 25.3 9.2 29.8
 
 # output nmos source and xrcn to vss
 rect m1 [expr {[sx xmon 1] - 0.115}] 17.9 28.725 18.2
@@ -376,9 +380,9 @@ label_port vdd m1 18.0 49.4
 label_port vss m1 15.0 0.2
 label_port fnn m2 10.0 33.6
 label_port fnp m2 10.0 34.8
-label_port fpn m2 10.0 12.8
-label_port fpp m2 10.0 10.4
-label_port out m3 24.5 12.0
+label_port fpn m2 10.0 10.2
+label_port fpp m2 10.0 9.1
+label_port out m3 25.3 12.0
 label_port ibias m1 6.0 [expr {$yib + 0.1}]
 label_port vbp m3 32.6 15.0
 label_port vref m3 33.4 15.0
