@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all stim layout signoff crossings test clean
+.PHONY: all stim layout pictures signoff crossings prelayout test clean
 
 all: signoff
 
@@ -23,12 +23,21 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../$< </dev/null > $*.log 2>&1
 	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout $* was not written" >&2; exit 1; }
 
+pictures: $(LAYOUTS)
+	for cell in rx_input rx_sum; do \
+	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
+
 # every configuration runs, and the first failure sets the exit status
 signoff: stim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 crossings: stim layout
 	signoff run crossings/crossings.toml
+
+# the lane on its schematics alone, for the schematic column of the README's results
+prelayout: stim
+	signoff run prelayout/onda_rail.toml
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -177,3 +177,52 @@ at 0.1 V and vdd - 0.3 V (1.32 V, or 1.68 V at 1.98 V).
 The largest spread comes with fast devices and high resistors at 1.98 V, where vdd - 0.3 V reaches 1.68 V
 and the nmos pair alone carries the tail. The slowest edges come with fast nmos and slow pmos devices when
 hot (928 ps at 0.1 V).
+
+Drawing the core
+----------------
+
+``layout/rx_input.tcl`` and ``layout/rx_sum.tcl`` place the kit's device generators in Magic and wire them
+by hand-written coordinates; ``make layout`` writes ``build/layout/rx_input.gds`` and
+``build/layout/rx_sum.gds``. The failures met while drawing them, each found by a run of
+``signoff run signoff/rx_input.toml`` or ``signoff run signoff/rx_sum.toml``:
+
+- **Gate-contact pads under the metal1 minimum area.** The first rx_input had the NMOS pair's gate
+  contacts on metal1 pads smaller than rule met1.6 allows, and Magic's DRC flagged them. The pads were
+  enlarged.
+- **Ideal wire capacitors in a drawn schematic.** LVS found the estimated wire loads ``cw1`` to ``cw3`` of
+  the schematic as devices with no counterpart in the layout. A drawn block now drops them, since the
+  extraction gives its wiring capacitance (254 fF in rx_input, 264 fF in rx_sum, each summed over its
+  nets by the pex check).
+- **Dummy gates on the well tap.** The PMOS pair's end dummies first took their gates from the well ring.
+  LVS matched, but the planted ``pmos_well_vdd`` fault, which moves the well strap to vdd in the layout
+  script alone, then also moved the dummies, so that fault changed two things at once. Each dummy's gate
+  now goes to its own end strip, which is ``csp``.
+- **Junction areas.** The schematic's source areas of the pairs and of the NMOS tail had been estimated
+  for odd finger counts; with two-finger units both ends are sources on the shared ``csp`` or ``csn``
+  strip, and the schematic's ``ad``, ``as``, ``pd`` and ``ps`` now give the drawn values.
+- **Resistor model of the drawn resistors.** Magic extracts the 0.35 um wide res_high_po as
+  ``sky130_fd_pr__res_high_po_0p35``, whose sheet resistance is about 10% above the generic model's at the
+  same length, so LVS saw different resistors from the schematic's generic ones. The schematic now names
+  the 0p35 model, and the lengths are set so that both models give the generic 14 um and 10 um values at
+  tt: 12.49 um for ``xrcn`` and 8.96 um for ``xrf``.
+- **Folding nodes heavier than needed.** In the first drawn rx_sum the metal1 of every folding sink and
+  source strip ran its full height next to the opposite strips and the cascodes. The pex check gave
+  27.6 fF on ``fnp``, 15.0 fF on ``fpp`` and 10.2 fF on ``sum``, 289 fF of wiring in all, and the delay row
+  of ``signoff/rx_sum.toml`` 91 ps of spread at ss_hot. The cascodes' drain and source strips now carry
+  metal1 on opposite ends only, the drain strips of the folding sinks and sources on their lower 40% and
+  30% only, and the straps moved down; the same checks give 19.2 fF, 11.4 fF, 7.1 fF and 264 fF, and
+  84 ps of spread.
+
+First LVS of rx_input with its dummies
+--------------------------------------
+
+The first ``signoff run signoff/rx_input.toml`` with the pairs in two-finger units, ABBAAB over BAABBA for
+the PMOS pair and the NMOS pair alike, each row with a dummy at both ends, matched uniquely: 18 devices and
+13 nets on each side before reduction. All eight dummies (four PMOS on ``csp``, four NMOS on ``csn``) had
+drain, gate and source on one net and were dropped, leaving the schematic's 8 devices on 10 ports. Magic
+warned eight times that a device was missing one terminal, as many times as there are dummies; the match
+was unique all the same. Both faults of the drawn block were then rehearsed
+once: with ``pmos_well_vdd`` applied, LVS of rx_input failed; with ``nmos_drains_swapped`` applied to the
+schematic and the layout script alike, LVS matched and the delay bench at tt found no edge of the right
+direction at 1.5 V. In the sign-off run of the lane with both blocks drawn, ``prbs7_typical`` caught it
+with 63 errors at vdd - 0.3 V.

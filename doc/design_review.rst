@@ -53,7 +53,9 @@ kit devices with Magic (findings R11 to R14).
      - serious
      - A missing or reversed edge prints a failing figure and exits 0; the model counts a dead common
        mode as errors; a fault on a drawn block patches the schematic and the layout script together.
-     - measure tests for missing and reversed edges; fault entries (pending with the faults)
+     - measure tests for missing and reversed edges; the ``nmos_drains_swapped`` fault, which patches the
+       schematic and the layout script of rx_input and is caught by ``prbs7_typical``; the fault that moves
+       the model (pending with the model)
    * - R5
      - The termination runs from 84.5 ohm to 115.9 ohm over the corners, so a fixed source amplitude gave
        91.6 to 107.4 mV at the pins.
@@ -73,7 +75,7 @@ kit devices with Magic (findings R11 to R14).
      - moderate
      - Each drawn leaf gets its own analog configuration with the five corners and the delay row with
        only that leaf drawn; area is a goal.
-     - the analog configurations (pending with the layout)
+     - the analog configurations of rx_input and rx_sum, each with DRC, LVS and its delay row
    * - R8
      - The pad network adds 33 ps from the source to the pins. Counting delay from the source would use
        7% to 12% of the model's 15% agreement before any modelling error.
@@ -85,7 +87,7 @@ kit devices with Magic (findings R11 to R14).
      - minor
      - A fault special to this design: the pmos pair's well strapped to vdd, or a dummy's gate left on
        an input.
-     - LVS of rx_input (pending with the layout)
+     - the ``pmos_well_vdd`` fault in the analog configuration of rx_input, caught by its LVS
    * - R10
      - An upper folding source under 113 uA lets its cascode cut off on a 200 mV step in the nmos region;
        the bias needed seven branches; buffer and flip-flop had been given 90 uA.
@@ -113,7 +115,8 @@ kit devices with Magic (findings R11 to R14).
      - The lower cascode gate is a diode at the cascodes' current density above a 10 uA drop across a
        res_high_po, so the folding nodes sit at 0.15 to 0.20 V and the pair keeps 0.14 V at fs,
        1.62 V, 85 C and 0.1 V.
-     - ``prbs7`` and ``delay`` at 0.1 V at every corner; crossing runs at fs_hot and ff_hot (pending)
+     - ``prbs7`` and ``delay`` at 0.1 V at every corner; the crossing runs at fs_hot and ff_hot, recorded in
+       the design notes
    * - C2
      - The transimpedance stage is a feedback amplifier, and the plan had no stability row. Pins-to-output
        peaking cannot show it, because the input stage's pole hides the inner loop. A hand model gave

@@ -17,28 +17,48 @@ Every block is hand-written SPICE on the kit's 1.8 V devices.
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/onda_rail.toml` (file
-`build/signoff/onda_rail/spec/table.md`), on the schematic netlists with estimated wire loads, at the
-corners tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), sf_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and
-ff_cold (1.98 V, -20 C). No block is drawn yet, so no figure is from an extracted layout.
+Each row has two figures, from two runs of the same benches, limits and corners on 2026-12-24:
 
-| row | limit | worst | where | status |
+- **extracted**: `signoff run signoff/onda_rail.toml` (the run of `make` and CI; file
+  `build/signoff/onda_rail/spec/table.md`), with rx_input and rx_sum drawn and their extracted netlists
+  (devices and wiring capacitance) simulated, and rx_term, rx_buf and the flip-flop as schematics.
+- **schematic**: `make prelayout` (`signoff run prelayout/onda_rail.toml`, outside CI), the same lane with
+  every leaf as its schematic.
+
+Both keep the estimated wire loads between blocks in `circuits/rx_lane.spice`. The corners are tt (1.80 V,
+27 C), ss_cold (1.62 V, -20 C), sf_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C);
+the worst corner follows each figure. Sign-off's table marks every row "met on the schematic" because
+rx_term and rx_buf are not drawn; its notes list the leaves simulated without a layout.
+
+| row | limit | schematic | extracted | status |
 |---|---|---|---|---|
-| PRBS7, 400 Mb/s, 100 mV, at 0.1, 0.2, 0.9 V and vdd - 0.3 V (errors in 127 bits) | 0 | 0 | every corner | met, schematic |
-| delay spread over those four common modes, 200 mV step | 300 ps | 97 ps | ss_hot | met, schematic |
-| duty cycle, 200 MHz clock, 100 mV, 0.2 V | 45% to 55% | 51.5% | ss_hot | met, schematic |
-| input offset sigma, 30 samples | 5 mV | 3.30 mV | tt, 0.2 V (2.35 mV at 1.2 V) | met, schematic |
-| supply power, PRBS7 at 400 Mb/s | 1.8 mW | 1.19 mW | tt, 0.1 V | met, schematic |
+| PRBS7, 400 Mb/s, 100 mV, at 0.1, 0.2, 0.9 V and vdd - 0.3 V (errors in 127 bits) | 0 | 0, every corner | 0, every corner | met |
+| delay spread over those four common modes, 200 mV step | 300 ps | 58 ps, sf_cold | 89 ps, ss_hot | met |
+| duty cycle, 200 MHz clock, 100 mV, 0.2 V | 45% to 55% | 49.8% to 51.9% | 49.8% to 51.7% | met |
+| input offset sigma, 30 fixed-seed samples at tt | 5 mV | 3.63 mV at 0.2 V, 2.40 mV at 1.2 V | 3.42 mV at 0.2 V, 2.63 mV at 1.2 V | met |
+| supply power, PRBS7 at 400 Mb/s, tt | 1.8 mW | 1.20 mW, 0.1 V | 1.20 mW, 0.1 V | met |
 | PRBS15 through the model with +3 sigma offset | 0 | | | not built (pending) |
 | model against transistors, delay at 0.2 V | 15% | | | not built (pending) |
-| PRBS7 at 600 Mb/s (stretch) | 0 | 0 | tt | met, schematic |
-| delay spread, 0.1 V to vdd - 0.3 V in 50 mV steps (project row) | 300 ps | 104 ps | ss_hot | met, schematic |
-| PRBS7 at 100 mV between the specified common modes (project row) | 0 | 0 | every corner | met, schematic |
-| received swing at the pins (project row) | at least 98 mV | 100 mV | every corner | met, schematic |
-| transimpedance loop phase margin (project row) | at least 45 degrees | 78 degrees | sf_cold, vdd - 0.3 V | met, schematic |
+| PRBS7 at 600 Mb/s (stretch) | 0 | 0, tt | 0, tt | met |
+| delay spread, 0.1 V to vdd - 0.3 V in 50 mV steps (project row) | 300 ps | 60 ps, sf_cold | 91 ps, ss_hot | met |
+| PRBS7 at 100 mV between the specified common modes (project row) | 0 | 0, every corner | 0, every corner | met |
+| received swing at the pins (project row) | at least 98 mV | 100 mV | 100 mV | met |
+| transimpedance loop phase margin (project row) | at least 45 degrees | 84.6 degrees, tt, vdd - 0.3 V | 79.2 degrees, sf_cold, vdd - 0.3 V | met |
 
-The run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: the model rows and the parts listed in
-`signoff/pending` are not built yet.
+Extraction adds 40 to 100 ps to the 200 mV step delay (tt: 626 to 666 ps on the schematic, 675 to 742 ps
+extracted; ss_hot: 814 to 880 ps and 882 to 983 ps), most at vdd - 0.3 V, where the nmos pair's folding
+nodes carry the most wiring. The extracted run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: the two model
+rows and the parts listed in `signoff/pending` are not built yet. Its planted fault `nmos_drains_swapped`
+was caught by `prbs7_typical` (63 errors at tt, vdd - 0.3 V).
+
+Each drawn leaf also has an analog configuration of its own, run by `make` and CI, with only that leaf
+drawn and the other leaves as schematics. From `signoff run signoff/rx_input.toml` and
+`signoff run signoff/rx_sum.toml` on 2026-12-24, both `SIGNOFF PASS`:
+
+| leaf | DRC (Magic, KLayout) | LVS | delay spread, five corners (limit 300 ps) | area (goal) | wiring capacitance | fault |
+|---|---|---|---|---|---|---|
+| rx_input | 0 errors | match | 34 to 61 ps, worst sf_cold | 1626 um2 (at most 2500) | 254 fF | `pmos_well_vdd` caught by LVS |
+| rx_sum | 0 errors | match | 59 to 84 ps, worst ss_hot | 2042 um2 (at most 3500) | 264 fF | none planted |
 
 ## Blocks
 
@@ -50,21 +70,50 @@ The run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: the model rows and the parts
 | rx_buf | circuits/rx_buf.spice | in out vdd vss | two inverters; the first is a copy of the rx_sum output inverter |
 | rx_lane | circuits/rx_lane.spice | inp inn ibias clk rxo dout vdd vss | top level with the kit flip-flop and estimated wire loads between blocks |
 
+rx_input and rx_sum are drawn (see Layout); their schematics carry no wire loads of their own, since
+extraction gives them. rx_term and rx_buf are not drawn.
+
+## Layout
+
+rx_input and rx_sum are drawn by one Magic Tcl script each, `layout/rx_input.tcl` and `layout/rx_sum.tcl`,
+which place the kit's device generators (`sky130::sky130_fd_pr__pfet_01v8_lvt_draw` and its kin, and the
+res_high_po generator for the two resistors of rx_sum) and wire them by fixed coordinates. `make layout`
+runs them in Magic in batch mode with the kit's rcfile and writes `build/layout/rx_input.gds` and
+`build/layout/rx_sum.gds`; no GDS, .mag or extracted netlist is kept in the repository.
+
+- rx_input: both input pairs common-centroid in two rows of two-finger units (ABBAAB over BAABBA), each
+  row ending on the common source and closed by a dummy whose drain, gate and source are on that source
+  net; the PMOS pair and the current switch in one n-well at `csp` with its own tap; the PMOS tail in its
+  own well; a tap ring around each group.
+- rx_sum: upper folding sources and lower folding sinks interdigitated in two-finger units with dummy
+  fingers at both ends, cascodes beside them, the switch reference replica (one tail unit and its pair device,
+  the latter in its own well) beside the PMOS bias master that the tail units copy, the output inverter
+  next to the cascodes that drive it, an n-tap ring around the PMOS half and a p-tap ring around the
+  NMOS half.
+
+![rx_input, 1626 um2](doc/rx_input.png)
+
+![rx_sum, 2042 um2](doc/rx_sum.png)
+
+The pictures are written by `make pictures` (KLayout in batch mode running `layout/picture.py` on the GDS
+from `make layout`, with implant and marker layers hidden).
+
 ## Building and signing off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice
-and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run
-that ends in `SIGNOFF OPEN` has failed only on the rows listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
+Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS`
+is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the rows listed in `signoff/pending`.
 
 On a fresh machine:
 
-    make          # writes the bench stimuli, then runs `signoff run signoff/onda_rail.toml`
-    make test     # the tests of the Python measures (pytest)
+    make             # stimuli, the two layouts, then `signoff run` on every configuration in signoff/
+    make test        # the tests of the Python measures (pytest)
+    make prelayout   # the lane on its schematics alone, for the schematic column above (outside CI)
+    make crossings   # the crossing corners (outside CI; see the design notes)
 
-`.ci/run` installs the Python packages, runs both and prints `signoff/pending`.
+`.ci/run` installs the Python packages, runs `make test` and `make`, and prints `signoff/pending`.
 
-`.ci/run` on a clean clone (tests, stimuli, the whole sign-off run with its planted fault) took 5 minutes of wall time and 36 minutes of CPU time on this machine with 8 cores, of which `signoff run` took 288 s. It has not been timed on fewer cores. One PRBS7 transient at ss_cold
-takes 19 s of one core.
+TIMING_PLACEHOLDER
 
 ## Budgets
 
@@ -77,7 +126,7 @@ Supply current at tt, 1.80 V, from the operating point and the sign-off run's po
 | bias master and its four branches | 49 uA |
 | class-AB output inverter at rest | about 100 uA |
 | buffer and flip-flop, 400 Mb/s | about 15 uA |
-| total, measured in the PRBS7 run | 640 to 661 uA (1.16 to 1.19 mW) |
+| total, measured in the PRBS7 runs of both runs above | 648 to 669 uA (1.17 to 1.20 mW) |
 
 Input offset sigma at tt from a sensitivity run (1 mV on each gate in turn, scaled by the kit's threshold
 mismatch), with the 30-sample result of the sign-off run beside it:
@@ -90,4 +139,5 @@ mismatch), with the 30-sample result of the sign-off run beside it:
 | lower cascodes | 1.13 mV | under 0.3 mV |
 | output inverter against its copy in rx_buf | 0.9 mV | 0.6 mV |
 | total | 3.23 mV | 2.34 mV |
-| sign-off run, 30 fixed-seed samples | 3.30 mV | 2.35 mV |
+| 30 fixed-seed samples, schematic (`make prelayout`) | 3.63 mV | 2.40 mV |
+| 30 fixed-seed samples, rx_input and rx_sum extracted (`make`) | 3.42 mV | 2.63 mV |
