@@ -113,7 +113,16 @@ On a fresh machine:
 
 `.ci/run` installs the Python packages, runs `make test` and `make`, and prints `signoff/pending`.
 
-TIMING_PLACEHOLDER
+`.ci/run` on a clean clone with an empty HOME (tests, stimuli, both layouts and the three sign-off runs with
+their planted faults, rx_input and rx_sum extracted) took 1044 s of wall time and 123 minutes of CPU time
+on this machine with 8 cores on 2026-12-24; `make` took 1032 s of it, and the spec check of
+`signoff/onda_rail.toml` 884 s. Before the core was drawn the same run took 5 minutes, of which the
+sign-off run took 288 s. It has not been timed on fewer cores.
+
+One PRBS7 transient at ss_cold and 0.2 V (the bench deck that sign-off wrote, run alone with
+`ngspice -b` on an idle machine) takes 47 s of one core with rx_input and rx_sum extracted and 17 s with
+every leaf as its schematic; release 1 recorded 19 s for its schematic. Extraction writes one device per
+finger, so the two drawn leaves hold 146 MOSFET and resistor instances in place of 30.
 
 ## Budgets
 
