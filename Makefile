@@ -3,9 +3,10 @@ STIMULI := build/stim/prbs7.inc build/stim/delay.inc build/stim/cm_sweep.inc
 LAYOUTS := build/layout/rx_input.gds build/layout/rx_sum.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PLOT_OPTIONS ?=
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all stim layout pictures signoff crossings prelayout test clean
+.PHONY: all stim layout pictures plots signoff crossings prelayout test clean
 
 all: signoff
 
@@ -27,6 +28,11 @@ pictures: $(LAYOUTS)
 	for cell in rx_input rx_sum; do \
 	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
+
+# datasheet plots from the last run of signoff/onda_rail.toml
+# a bench without runs fails the target unless PLOT_OPTIONS names it, for example --skip-absent gm
+plots:
+	$(PYTHON) -m onda_rail.plots build/signoff/onda_rail $(PLOT_OPTIONS)
 
 # every configuration runs, and the first failure sets the exit status
 signoff: stim layout

@@ -1,0 +1,121 @@
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from onda_rail import plots
+from onda_rail.rawfile import read_raw
+from synthetic import write_raw
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def gm_raw(tmp_path, ngspice):
+    shutil.copy(CASES / "gm_sweep.sp", tmp_path)
+    ngspice("gm_sweep.sp", tmp_path)
+    return tmp_path / "gm.raw"
+
+
+def run_folder(path, gm_raw=None):
+    (path / "netlists").mkdir(parents=True)
+    (path / "netlists" / "rx_input.spice").write_text("")
+    (path / "netlists" / "rx_buf.schematic.spice").write_text("")
+    (path / "report.json").write_text(json.dumps({"name": "onda_rail"}))
+    if gm_raw is not None:
+        for corner in plots.GM_CORNERS:
+            (path / "spec" / "gm" / corner).mkdir(parents=True)
+            shutil.copy(gm_raw, path / "spec" / "gm" / corner)
+    return path
+
+
+def test_fold_keeps_every_window_whole():
+    time = np.linspace(0.0, 10.0, 1001)
+    traces = plots.fold(time, time, origin=0.5, period=2.0, start=1.0, stop=10.0)
+    assert len(traces) == 3
+    for index, (when, values) in enumerate(traces):
+        assert when[0] == 0.0 and when[-1] == pytest.approx(2.0)
+        assert values[0] == pytest.approx(2.5 + 2.0 * index)
+        assert values[-1] == pytest.approx(4.5 + 2.0 * index)
+
+
+def test_edge_phase_across_the_wrap():
+    edges = 3.0 + np.arange(10) * 2.5 + np.where(np.arange(10) % 2, 0.05, -0.05)
+    phase = plots.edge_phase(edges, origin=0.5, period=2.5)
+    assert min(phase, 2.5 - phase) == pytest.approx(0.0, abs=1e-9)
+    assert plots.edge_phase(edges + 1.0, origin=0.5, period=2.5) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        plots.edge_phase([], origin=0.0, period=1.0)
+
+
+@pytest.mark.parametrize("label, level", [("0.2", 0.2), ("vdd-0.3", 1.32), ("vdd - 0.5", 1.12)])
+def test_common_mode_of_a_label(label, level):
+    assert plots.common_mode_of(label, 1.62) == pytest.approx(level)
+
+
+def test_common_mode_label_that_is_not_a_level():
+    with pytest.raises(plots.PlotError):
+        plots.common_mode_of("vss+0.1", 1.8)
+
+
+def test_sigma_of_samples():
+    assert plots.sigma(np.array([1.0, 2.0, 3.0, 4.0])) == pytest.approx(np.sqrt(5 / 3))
+    with pytest.raises(ValueError):
+        plots.sigma(np.array([1.0]))
+
+
+def test_slowest_delay():
+    delays = [plots.Delay("delay", "tt", 0.2, 7e-10), plots.Delay("cm_sweep", "ss_hot", 1.2, 9.8e-10)]
+    assert plots.slowest(delays).corner == "ss_hot"
+
+
+def test_gm_vectors_from_ngspice(gm_raw):
+    scale, vectors = read_raw(gm_raw)
+    common_mode, total, shares = plots.gm_vectors(scale, vectors, gm_raw)
+    assert common_mode[0] == pytest.approx(0.1) and common_mode[-1] == pytest.approx(1.5)
+    assert set(shares) == {"gm_nmos_ms", "gm_pmos_ms"}
+    assert np.allclose(total, shares["gm_nmos_ms"] + shares["gm_pmos_ms"])
+    assert total[0] == pytest.approx(1.2, rel=0.01)
+
+
+def test_gm_vectors_in_siemens_on_the_sweep_scale(tmp_path):
+    sweep = np.linspace(1.5, 0.1, 15)
+    path = tmp_path / "gm.raw"
+    write_raw(path, ["v(v-sweep)", "gmn", "gmp", "gm_total"],
+              [sweep, 0.4e-3 * sweep, 1e-3 - 0.4e-3 * sweep, np.full(15, 1e-3)], plotname="DC transfer characteristic")
+    scale, vectors = read_raw(path)
+    common_mode, total, shares = plots.gm_vectors(scale, vectors, path)
+    assert np.all(np.diff(common_mode) > 0)
+    assert np.allclose(total, 1.0)
+    assert np.allclose(shares["gmn"], 0.4 * common_mode)
+
+
+def test_gm_vectors_without_a_total(tmp_path):
+    path = tmp_path / "gm.raw"
+    write_raw(path, ["v(v-sweep)", "gmn", "gmp"], [np.arange(3.0), np.ones(3), np.ones(3)])
+    scale, vectors = read_raw(path)
+    with pytest.raises(plots.PlotError, match="total gm"):
+        plots.gm_vectors(scale, vectors, path)
+
+
+def test_absent_gm_runs_fail_unless_named(tmp_path, capsys):
+    folder = run_folder(tmp_path / "run")
+    others = ["--skip-absent", "cm_sweep", "--skip-absent", "delay", "--skip-absent", "prbs7",
+              "--skip-absent", "offset"]
+    assert plots.main([str(folder), "--out", str(tmp_path), *others]) == 2
+    assert "no runs of the gm bench" in capsys.readouterr().err
+    assert plots.main([str(folder), "--out", str(tmp_path), *others, "--skip-absent", "gm"]) == 0
+    assert not (tmp_path / "gm_vs_cm.png").exists()
+
+
+def test_gm_plot_from_ngspice(tmp_path, gm_raw, capsys):
+    folder = run_folder(tmp_path / "run", gm_raw)
+    others = ["--skip-absent", "cm_sweep", "--skip-absent", "delay", "--skip-absent", "prbs7",
+              "--skip-absent", "offset"]
+    assert plots.main([str(folder), "--out", str(tmp_path), *others]) == 0
+    assert (tmp_path / "gm_vs_cm.png").stat().st_size > 0
+    shutil.rmtree(folder / "spec" / "gm" / "sf_cold")
+    assert plots.main([str(folder), "--out", str(tmp_path), *others, "--skip-absent", "gm"]) == 2
+    assert "no run at sf_cold" in capsys.readouterr().err
