@@ -30,7 +30,8 @@ kit devices with Magic (findings R11 to R14).
      - serious
      - The model tabulates delay against overdrive, common mode and edge direction at each corner, so an
        offset moves the two edges oppositely, and it adds the flip-flop's setup, hold and clock path.
-     - ``model_delay`` row; model test at 100 mV with a forced +15 mV offset (pending with the model)
+     - ``model_delay`` row, whose PRBS7 record carries +15 mV of offset at the pins; per-edge figures at
+       tt in the design notes
    * - R2
      - The crossover sat on the 0.9 V test point at tt and had about 60 mV of reference range at
        1.62 V and -20 C, where the pmos tail kept under 0.15 V.
@@ -54,8 +55,8 @@ kit devices with Magic (findings R11 to R14).
      - A missing or reversed edge prints a failing figure and exits 0; the model counts a dead common
        mode as errors; a fault on a drawn block patches the schematic and the layout script together.
      - measure tests for missing and reversed edges; the ``nmos_drains_swapped`` fault, which patches the
-       schematic and the layout script of rx_input and is caught by ``prbs7_typical``; the fault that moves
-       the model (pending with the model)
+       schematic and the layout script of rx_input and is caught by ``prbs7_typical``; the ``vcn_vss``
+       fault, which patches rx_sum the same way and is caught by ``model_delay``
    * - R5
      - The termination runs from 84.5 ohm to 115.9 ohm over the corners, so a fixed source amplitude gave
        91.6 to 107.4 mV at the pins.
@@ -153,7 +154,11 @@ kit devices with Magic (findings R11 to R14).
      - ``model_delay`` is the worst per-edge error over the 200 mV step and every edge of a PRBS7 record at
        100 mV with +15 mV of offset, both run by the model bench itself, and 100% when an edge is missing.
        No table entry is compared with the run that made it.
-     - ``model_delay`` row (pending with the model)
+     - ``model_delay`` row. The tables come from the bench's table run, whose steps go between the levels
+       35, 65, 80 and 120 mV after one or two bits at the level before. The comparison is a separate
+       ngspice run of the whole lane with the bench clock running: its 200 mV step has levels (100 mV)
+       that no table holds, and its record edges follow PRBS7 histories that the table run does not
+       contain.
    * - R12
      - A table of symmetric steps cannot give the delay of an offset edge. With +15 mV the lane sees +65 and
        -35 mV, so a falling edge starts from 0.75 of the tail current where the ±35 mV entry starts from
@@ -161,7 +166,7 @@ kit devices with Magic (findings R11 to R14).
      - moderate
      - The front-end delay is tabulated against the level before and after each edge (steps from -a to +b),
        the offset comparison is part of ``model_delay``, and the offset is scaled by the divider.
-     - ``model_delay`` row (pending with the model)
+     - ``model_delay`` row
    * - R13
      - Extraction writes one device per finger, so an extracted bench holds several times the schematic's
        MOSFET instances. A model fault aimed at ``prbs15_model`` would rerun the model bench at five corners

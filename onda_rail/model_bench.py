@@ -494,17 +494,18 @@ def sampler_window(setting, phase):
     return plan["trip"], path, window
 
 
-def pad_from_table(divider, time, vectors, edges, found):
+def pad_from_table(divider, time, vectors, edges):
     """Pad network with the lane's input capacitance fitted to the measured source-to-pin lag."""
     srcp, srcn, inp, inn = require(vectors, "v(srcp)", "v(srcn)", "v(inp)", "v(inn)")
-    source = srcp - srcn
+    source, pins = srcp - srcn, inp - inn
     lags = []
-    for edge, hit in zip(edges, found):
-        if hit is None or edge.gap < 1.5 * BIT:
+    for edge in edges:
+        if edge.gap < 1.5 * BIT:
             continue
-        crossing = measure.crossings(time, source, 0.0, edge.direction, edge.start, edge.stop)
-        if len(crossing):
-            lags.append(hit[0] - crossing[0])
+        sent = measure.crossings(time, source, 0.0, edge.direction, edge.start, edge.stop)
+        received = measure.crossings(time, pins, 0.0, edge.direction, edge.start, edge.stop)
+        if len(sent) and len(received):
+            lags.append(received[0] - sent[0])
     if not lags:
         raise BenchError("no source crossing to fit the pad network")
     target = float(np.median(lags))
@@ -634,7 +635,7 @@ def run(setting):
     plan, time, vectors = run_deck(setting, "table", deck, "table.raw")
     found = measure_edges(time, vectors, edges, trip, setting.vdd)
     tables = front_end(edges, found, common_modes)
-    pad, pin_lag = pad_from_table(plan["divider"], time, vectors, edges, found)
+    pad, pin_lag = pad_from_table(plan["divider"], time, vectors, edges)
 
     # jitter from the larger of the two noise estimates; where a common mode has no edge the
     # lane is broken and its noise means nothing, so every bit there counts as an error instead
