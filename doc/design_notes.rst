@@ -226,3 +226,53 @@ once: with ``pmos_well_vdd`` applied, LVS of rx_input failed; with ``nmos_drains
 schematic and the layout script alike, LVS matched and the delay bench at tt found no edge of the right
 direction at 1.5 V. In the sign-off run of the lane with both blocks drawn, ``prbs7_typical`` caught it
 with 63 errors at vdd - 0.3 V.
+
+Lane model
+----------
+
+The model (``onda_rail/model.py``) and its command bench (``python3 -m onda_rail.model_bench``, the
+``model`` bench of ``signoff/onda_rail.toml``) were first run at tt outside sign-off on the netlist that
+``signoff sim signoff/onda_rail.toml model --corner tt`` had written (rx_input and rx_sum extracted), then
+at each corner through ``signoff sim``.
+
+- **Buffer delay taken as a constant.** The first cut added the mean ``out`` to ``rxo`` delay of the
+  table run to every edge. The 200 mV steps of the comparison run then came out 4.7% and 4.1% slow (model
+  706 ps and 702 ps against 675 ps and 674 ps at tt, 0.2 V), the worst edges of ``delay_error_pct``.
+  rx_buf's delay in the table run ranged from 122 ps to 197 ps with the slope of ``out`` at its trip
+  point, and a fit of t0 + k / slope leaves at most 8 ps. The table now holds that slope for every step,
+  and the worst edge error fell to 1.9%.
+- **Pad network fitted from the lane's edges.** The rehearsal of the ``vcn_vss`` fault stopped the bench
+  with an error instead of a figure, because the pad network was fitted only from edges at which the
+  lane's output had also switched. The fit now finds the source and pin crossings by itself, and under the
+  fault the bench prints ``delay_error_pct = 100`` and 32767 errors at every common mode.
+- **Run time.** The first table run, with 5 ps steps and the levels 35, 50, 65, 80 and 120 mV, took
+  336 s of one core at tt. With 10 ps steps (as the prbs7 bench uses) and the levels 35, 65, 80 and
+  120 mV the whole bench takes 227 s at tt, of which the table run is 121 s, the common-mode sweep 33 s,
+  the flip-flop run 15 s, the noise deck 1 s and the comparison run 57 s. At ss_hot, ss_cold, sf_cold
+  and ff_cold, where no comparison runs, it takes 167 s to 180 s.
+
+The offset part of ``delay_error_pct`` at tt and 0.2 V (same run): with +15 mV at the pins a rising edge
+steps from -35 mV to +65 mV and took 542 ps in the transistor run, while a falling edge steps from
++65 mV to -35 mV and took 898 ps (956 ps one bit after the rising edge). The model gave 554 ps, 911 ps and
+939 ps, within 2.2%, 1.4% and 1.8%. A time shift of the crossing, which gives both edges the 200 mV
+step's delay (675 ps), would have missed both by about 25%.
+
+Noise and transconductance
+--------------------------
+
+``benches/noise.sp`` runs ``.noise`` on the whole lane with the sparse solver (ngspice 45 refuses
+``.noise`` under KLU) and refers the output noise at ``out``, integrated from 1 kHz to 1 GHz, to the pins
+by the pin-to-``out`` gain at 1 kHz. Referring each frequency by its own gain would count noise above
+the lane's bandwidth and gives 1117 uV instead of 583 uV at tt and 0.2 V. One run at tt and 0.2 V
+(``signoff sim signoff/onda_rail.toml noise --corner tt`` with a listing of each device's share of the
+output noise power, extracted core) shows that the res_high_po resistors contribute noise: ``xrcn``
+4.5%, ``xrf`` 1.2% and each termination segment 0.03%. The bias lines carry about 40% (the ``vcn``
+branch xmb5, xmbcn and xrcn 27.5%, the ``vcp`` branch with its master 12.7%). A bypass capacitor on
+``vcn`` and ``vcp`` would remove most of that, and has not been tried.
+
+``benches/gm.sp`` sweeps the common mode with the blocks wired directly and a zero-volt source in each
+folding node. At tt the pmos pair alone gives 0.83 mS up to about 0.6 V, the total dips to 0.81 mS at
+0.65 V to 0.7 V where the switch hands the tail over, and the nmos pair alone gives 1.23 mS to 1.25 mS
+from 1.2 V up. The switch keeps the tail current constant, not the transconductance: the nmos pair has about 1.5 times
+the pmos pair's gm at the same tail current, so the total varies by 36% to 49% over the corners (one
+``signoff sim`` run of the gm bench at each corner). The delay spread rows are met with that variation, so it was left as built.

@@ -383,6 +383,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m onda_rail.plots")
     parser.add_argument("run", nargs="?", default="build/signoff/onda_rail", help="sign-off run folder")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
+    parser.add_argument("--gm-run", help="folder of a 'signoff sim' run of the gm bench, for the gm plot")
     parser.add_argument(
         "--skip-absent", action="append", default=[], choices=BENCHES, metavar="BENCH",
         help="skip the plot of this bench when the run has none of its runs (repeat for more)",
@@ -428,7 +429,16 @@ def main(argv=None):
             for label, values in sorted(groups.items()):
                 print(f"{label}: sigma {sigma(values) * 1e3:.3f} mV over {len(values)} samples")
 
-        if not absent(run, "gm", skip):
+        # no row uses the gm bench, so sign-off does not run it; make plots runs it with signoff sim
+        if args.gm_run:
+            gm_folder = Path(args.gm_run)
+            if not gm_folder.is_dir():
+                raise PlotError(f"{gm_folder}: no such run folder")
+            cells = extracted_cells(gm_folder)
+            where = ", ".join(cells) + " extracted" if cells else "every leaf as its schematic"
+            gm_run = Run(gm_folder, f"signoff sim signoff/onda_rail.toml gm, {where}")
+            plot_gm(gm_run, gm_runs(gm_run), out / "gm_vs_cm.png")
+        elif not absent(run, "gm", skip):
             plot_gm(run, gm_runs(run), out / "gm_vs_cm.png")
     except (PlotError, PlanError, RawFileError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
