@@ -29,11 +29,9 @@ pictures: $(LAYOUTS)
 	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
 
-# datasheet plots from the last run of signoff/onda_rail.toml; no row uses the gm bench, so it
-# is run here at the two corners that its plot shows
+# datasheet plots from the last run of signoff/onda_rail.toml
 plots:
-	signoff sim signoff/onda_rail.toml gm --corner tt,sf_cold
-	$(PYTHON) -m onda_rail.plots build/signoff/onda_rail --gm-run build/signoff/onda_rail.sim.gm $(PLOT_OPTIONS)
+	$(PYTHON) -m onda_rail.plots build/signoff/onda_rail $(PLOT_OPTIONS)
 
 # every configuration runs, and the first failure sets the exit status
 signoff: stim layout

@@ -383,7 +383,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m onda_rail.plots")
     parser.add_argument("run", nargs="?", default="build/signoff/onda_rail", help="sign-off run folder")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
-    parser.add_argument("--gm-run", help="folder of a 'signoff sim' run of the gm bench, for the gm plot")
+    parser.add_argument("--gm-run", help="folder of another run of the gm bench, such as 'signoff sim', for the gm plot")
     parser.add_argument(
         "--skip-absent", action="append", default=[], choices=BENCHES, metavar="BENCH",
         help="skip the plot of this bench when the run has none of its runs (repeat for more)",
@@ -429,7 +429,6 @@ def main(argv=None):
             for label, values in sorted(groups.items()):
                 print(f"{label}: sigma {sigma(values) * 1e3:.3f} mV over {len(values)} samples")
 
-        # no row uses the gm bench, so sign-off does not run it; make plots runs it with signoff sim
         if args.gm_run:
             gm_folder = Path(args.gm_run)
             if not gm_folder.is_dir():

@@ -1,0 +1,354 @@
+onda-rail SLVS-400 receiver lane
+================================
+
+onda-rail receives SLVS-400 data at 400 Mb/s on SKY130 1.8 V devices, at any input common mode from
+0.1 V to 0.3 V below the supply. A 100 ohm res_high_po termination feeds a complementary input stage.
+Its tail current is steered between a PMOS and an NMOS pair by a current switch whose reference comes
+from a replica of the PMOS tail, so the tail current stays constant while the common mode moves from
+one pair's range to the other's. A folded stage adds the four drain currents on a summing node that is
+closed into a transimpedance stage by a class-AB inverter and a 10 kohm res_high_po feedback resistor.
+An inverter buffer, whose first inverter copies the class-AB inverter, drives a sky130_fd_sc_hd__dfxtp_1
+flip-flop clocked by the system.
+
+Every figure in this document comes from one run of ``signoff run signoff/onda_rail.toml`` made by
+``.ci/run`` in a clean clone on 2026-12-24, with rx_input and rx_sum drawn and simulated from their
+extracted netlists (devices and wiring capacitance) and rx_term, rx_buf and the flip-flop simulated as
+schematics. Rows marked "model" come from the lane model fitted in that run, the others from ngspice
+transients of the lane. The offset sigma is a mismatch figure of the schematics and layouts as
+simulated, over 30 fixed-seed samples.
+
+Block diagram
+-------------
+
+::
+
+    per leg: 50R --- 2 nH ---+-- inp --+------+--[pmos pair]-- fpp,fpn --+
+                           0.5 pF      | 100R |  [nmos pair]-- fnp,fnn --+--[folded summing]--sum--[class-AB inverter]--out--[rx_buf]--rxo--D dfxtp_1 Q-- dout
+             50R --- 2 nH ---+-- inn --+------+  [current switch]        |          |____ 10 kohm ____|                        CLK <-- clk
+                           0.5 pF                   ^ vbp, vref          |
+                                                    +--------------------+-- bias master <-- ibias (10 uA)
+
+The source, bond wire and pad of each leg belong to the test setup and set the input conditions below.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Function
+   * - inp, inn
+     - analog input
+     - differential data; 100 ohm termination between them
+   * - ibias
+     - analog input
+     - 10 uA bias current, sourced into the pin from vdd
+   * - clk
+     - digital input
+     - sampling clock, data stored on the rising edge
+   * - rxo
+     - digital output
+     - received data ahead of the flip-flop, high when v(inp) > v(inn)
+   * - dout
+     - digital output
+     - data stored by the flip-flop
+   * - vdd
+     - supply
+     - 1.62 V to 1.98 V
+   * - vss
+     - ground
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+   * - Supply vdd
+     - 1.62 V to 1.98 V, typical 1.80 V
+   * - Temperature
+     - -20 C to 85 C, typical 27 C
+   * - Input common mode
+     - 0.1 V to vdd - 0.3 V
+   * - Input swing at the pins
+     - 100 mV peak-to-peak differential
+   * - Data rate
+     - 400 Mb/s (600 Mb/s met at tt as a stretch figure)
+   * - Input source, each leg
+     - 50 ohm with 100 ps edges, 2 nH bond wire, 0.5 pF pad to vss
+   * - Bias
+     - 10 uA into ibias
+   * - Clock
+     - 400 MHz through a sky130_fd_sc_hd__clkbuf_1; its rising edge starts 1.95 ns after the source's
+       bit boundary
+   * - Load
+     - dout drives a sky130_fd_sc_hd__inv_2
+
+Electrical characteristics
+--------------------------
+
+Each limit holds at the five corners tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, low resistors and
+capacitors), sf_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C, high resistors and capacitors) and ff_cold
+(1.98 V, -20 C, low resistors and capacitors), except where the row names one corner. The worst figure
+is given with its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - PRBS7 errors, 400 Mb/s, 100 mV, common mode 0.1, 0.2, 0.9 V and vdd - 0.3 V, 127 bits
+     - 0
+     - 0
+     - every corner
+     - transistors, extracted core
+   * - PRBS7 errors, 100 mV, common mode 0.3 V to 1.2 V in 0.1 V steps, vdd - 0.5 V and vdd - 0.4 V
+     - 0
+     - 0
+     - every corner
+     - transistors, extracted core
+   * - Delay spread over those four common modes, 200 mV step
+     - 300 ps
+     - 89 ps
+     - ss_hot
+     - transistors, extracted core
+   * - Delay spread, 0.1 V to vdd - 0.3 V in 50 mV steps, 200 mV step
+     - 300 ps
+     - 91 ps
+     - ss_hot
+     - transistors, extracted core
+   * - Duty cycle of rxo, 200 MHz clock pattern, 100 mV, 0.2 V
+     - 45% to 55%
+     - 51.7%
+     - ss_hot
+     - transistors, extracted core
+   * - Input offset sigma, untrimmed, 30 samples
+     - 5 mV
+     - 3.42 mV at 0.2 V, 2.63 mV at 1.2 V
+     - tt
+     - mismatch, extracted core
+   * - Supply power, PRBS7 at 400 Mb/s, bias included
+     - 1.8 mW
+     - 1.20 mW
+     - tt, 0.1 V
+     - transistors, extracted core
+   * - Received swing at the pins for 100 mV data
+     - at least 98 mV
+     - 100 mV
+     - every corner
+     - transistors, extracted core
+   * - Phase margin of the transimpedance loop
+     - at least 45 degrees
+     - 79.2 degrees
+     - sf_cold, vdd - 0.3 V
+     - transistors, extracted core
+   * - PRBS15 errors, 400 Mb/s, 100 mV, +15 mV (3 sigma) offset, 32767 bits at each of the four
+       common modes and the slowest one of the model's own sweep
+     - 0
+     - 0
+     - every corner
+     - model
+   * - Model against transistors, worst per-edge delay error at 0.2 V
+     - 15%
+     - 1.9%
+     - tt
+     - model against transistors
+   * - PRBS7 errors at 600 Mb/s (stretch)
+     - 0
+     - 0
+     - tt
+     - transistors, extracted core
+
+Propagation delay from the pin crossing to rxo, 200 mV step, is 675 ps to 742 ps at tt and 882 ps to
+983 ps at ss_hot over the four common modes. With 100 mV data and +15 mV of offset at 0.2 V the lane's
+edges are no longer alike: at tt a rising edge (-35 mV to +65 mV at the pins) takes 542 ps and a falling
+edge (+65 mV to -35 mV) 898 ps to 956 ps.
+
+Input-referred noise
+--------------------
+
+The noise is an estimate from ngspice's ``.noise`` at the lane's operating point, since ngspice has no
+periodic noise analysis and its devices are silent in transient. The output noise at ``out`` is
+integrated from 1 kHz to 1 GHz and referred to the pins by the low-frequency gain from the pins to
+``out``. The model bench runs this deck at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.2 V common mode
+     - 1.2 V common mode
+     - rms jitter, 100 mV data
+   * - tt
+     - 583 uV
+     - 352 uV
+     - 0.59 ps
+   * - ss_cold
+     - 493 uV
+     - 302 uV
+     - 0.50 ps
+   * - sf_cold
+     - 488 uV
+     - 306 uV
+     - 0.49 ps
+   * - ss_hot
+     - 612 uV
+     - 398 uV
+     - 0.61 ps
+   * - ff_cold
+     - 530 uV
+     - 347 uV
+     - 0.54 ps
+
+The jitter is the larger of the two noise figures divided by the slope of the pin differential at its
+zero crossing (about 1 mV/ps for 100 mV data through the pad network).
+
+Typical curves
+--------------
+
+Delay against common mode at every corner, 200 mV step, from the cm_sweep bench:
+
+.. image:: delay_vs_cm.png
+
+Eye of rxo at tt and 0.2 V, and at the corner and common mode with the slowest step delay, with the
+clock edge at the flip-flop marked:
+
+.. image:: eye_tt.png
+
+.. image:: eye_slow.png
+
+Input offset of the 30 mismatch samples at 0.2 V and 1.2 V:
+
+.. image:: offset_histogram.png
+
+Total transconductance of the two input pairs against common mode at tt and sf_cold, from the gm bench
+(``signoff sim signoff/onda_rail.toml gm --corner tt,sf_cold``, rx_input and rx_sum extracted). The
+switch holds the tail current constant, and the transconductance rises by about half where the NMOS
+pair takes over (0.81 mS to 1.25 mS at tt, 0.89 mS to 1.34 mS at sf_cold):
+
+.. image:: gm_vs_cm.png
+
+Each plot is written by ``make plots`` (``python3 -m onda_rail.plots``) from the sign-off run's raw files.
+
+Lane model
+----------
+
+The model (``onda_rail/model.py``) predicts every edge of a long record at one corner and common mode:
+
+- the pad network in closed form, the half circuit of source resistor, bond wire, pad and half the
+  termination, with the lane's input capacitance fitted to the source-to-pin lag;
+- the front end's delay from the pin crossing to the trip point of ``out``, and the slope of ``out``
+  there, tabulated against the settled pin level before and after each step (35, 65, 80 and 120 mV) and
+  interpolated in the reciprocal of the level, plus a term for a step that follows the previous one by
+  one bit;
+- rx_buf's delay as t0 + k / slope of ``out``;
+- the bench clock path and the flip-flop's window, a data edge inside it counting as an error;
+- jitter from the noise estimate, drawn with a fixed seed.
+
+Its command bench (``python3 -m onda_rail.model_bench``) makes every simulation it uses at the corner
+through the netlists that sign-off hands it: a common-mode sweep in 50 mV steps that finds the slowest
+common mode, one table run with all steps at the five common modes, one run of the flip-flop with data
+edges swept across the clock, and the noise deck. At tt it also runs a whole-lane transient of its own,
+a 200 mV step each way and a PRBS7 record at 100 mV with +15 mV of offset, and compares every edge with
+the model. A common mode at which a block bench finds no edge counts every bit there as an error.
+
+.. list-table:: Fitted parameters at 0.2 V
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - sf_cold
+     - ss_hot
+     - ff_cold
+   * - Termination divider
+     - 0.500
+     - 0.458
+     - 0.496
+     - 0.537
+     - 0.459
+   * - Capacitance at each pin, pad included
+     - 827 fF
+     - 812 fF
+     - 815 fF
+     - 834 fF
+     - 823 fF
+   * - Front end, rising offset edge (-35 to +65 mV)
+     - 399 ps
+     - 470 ps
+     - 453 ps
+     - 521 ps
+     - 325 ps
+   * - Front end, falling offset edge (+65 to -35 mV)
+     - 723 ps
+     - 754 ps
+     - 695 ps
+     - 896 ps
+     - 635 ps
+   * - Pin to rxo, rising and falling offset edge
+     - 542 ps, 911 ps
+     - 722 ps, 1046 ps
+     - 639 ps, 903 ps
+     - 721 ps, 1167 ps
+     - 428 ps, 762 ps
+   * - Clock path, source edge to clk
+     - 108 ps
+     - 135 ps
+     - 122 ps
+     - 131 ps
+     - 92 ps
+   * - Flip-flop setup and hold, rising data
+     - 30 ps, -20 ps
+     - 40 ps, -30 ps
+     - 19 ps, -9 ps
+     - 45 ps, -35 ps
+     - 18 ps, -8 ps
+   * - Flip-flop setup and hold, falling data
+     - 52 ps, -42 ps
+     - 106 ps, -95 ps
+     - 120 ps, -111 ps
+     - 89 ps, -79 ps
+     - 42 ps, -33 ps
+   * - Slowest common mode of the sweep
+     - 0.85 V
+     - 0.55 V
+     - 0.50 V
+     - 0.65 V
+     - 1.05 V
+   * - Least timing margin to the flip-flop window, PRBS15
+     - 936 ps
+     - 760 ps
+     - 884 ps
+     - 654 ps
+     - 968 ps
+   * - CPU time of the model bench
+     - 254 s
+     - 183 s
+     - 185 s
+     - 182 s
+     - 190 s
+
+The least timing margin is taken over the five common modes. At tt the worst edge error against the
+whole-lane transient is 1.9%, on the falling 200 mV step (model 688 ps, transistors 675 ps). The edges
+of the offset record agree within 1.4% to 2.2%.
+
+Layout
+------
+
+rx_input (1626 um2) and rx_sum (2042 um2) are drawn by Magic Tcl scripts from the kit's device
+generators; both pass Magic's DRC and the kit's KLayout deck with no violation and match their schematics
+in LVS. The input pairs are common-centroid in two-finger units with dummies at every row end, the PMOS
+pair and the current switch share an n-well at their common source, and guard rings separate the NMOS
+and PMOS groups.
+
+.. image:: rx_input.png
+
+.. image:: rx_sum.png

@@ -25,7 +25,10 @@ Each row has two figures, from two runs of the same benches, limits and corners 
 - **schematic**: `make prelayout` (`signoff run prelayout/onda_rail.toml`, outside CI), the same lane with
   every leaf as its schematic.
 
-Both keep the estimated wire loads between blocks in `circuits/rx_lane.spice`. The corners are tt (1.80 V,
+Both keep the estimated wire loads between blocks in `circuits/rx_lane.spice`. The two model rows come
+from the model bench, which takes its parameters from its own block benches on the netlists of that
+run, so their columns say which netlists the model was fitted to. The datasheet (`doc/datasheet.rst`)
+gives every figure with its corner and the model's parameters. The corners are tt (1.80 V,
 27 C), ss_cold (1.62 V, -20 C), sf_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C);
 the worst corner follows each figure. Sign-off's table marks every row "met on the schematic" because
 rx_term and rx_buf are not drawn; its notes list the leaves simulated without a layout.
@@ -37,8 +40,8 @@ rx_term and rx_buf are not drawn; its notes list the leaves simulated without a 
 | duty cycle, 200 MHz clock, 100 mV, 0.2 V | 45% to 55% | 49.8% to 51.9% | 49.8% to 51.7% | met |
 | input offset sigma, 30 fixed-seed samples at tt | 5 mV | 3.63 mV at 0.2 V, 2.40 mV at 1.2 V | 3.42 mV at 0.2 V, 2.63 mV at 1.2 V | met |
 | supply power, PRBS7 at 400 Mb/s, tt | 1.8 mW | 1.20 mW, 0.1 V | 1.20 mW, 0.1 V | met |
-| PRBS15 through the model with +3 sigma offset | 0 | | | not built (pending) |
-| model against transistors, delay at 0.2 V | 15% | | | not built (pending) |
+| PRBS15 through the model, +15 mV (3 sigma) offset, five common modes (model) | 0 | 0, every corner | 0, every corner | met |
+| model against transistors, worst edge delay at 0.2 V, tt (model) | 15% | 1.8% | 1.9% | met |
 | PRBS7 at 600 Mb/s (stretch) | 0 | 0, tt | 0, tt | met |
 | delay spread, 0.1 V to vdd - 0.3 V in 50 mV steps (project row) | 300 ps | 60 ps, sf_cold | 91 ps, ss_hot | met |
 | PRBS7 at 100 mV between the specified common modes (project row) | 0 | 0, every corner | 0, every corner | met |
