@@ -169,8 +169,8 @@ is given with its corner.
 
 Propagation delay from the pin crossing to rxo, 200 mV step, is 675 ps to 742 ps at tt and 882 ps to
 983 ps at ss_hot over the four common modes. With 100 mV data and +15 mV of offset at 0.2 V the lane's
-edges are no longer alike: at tt a rising edge (-35 mV to +65 mV at the pins) takes 542 ps and a falling
-edge (+65 mV to -35 mV) 898 ps to 956 ps.
+edges are no longer alike: at tt a rising edge (-35 mV to +65 mV at the pins) takes 542 ps to 558 ps and
+a falling edge (+65 mV to -35 mV) 898 ps to 956 ps, the longer ones one bit after the edge before.
 
 Input-referred noise
 --------------------
@@ -330,15 +330,16 @@ the model. A common mode at which a block bench finds no edge counts every bit t
      - 654 ps
      - 968 ps
    * - CPU time of the model bench
-     - 254 s
-     - 183 s
-     - 185 s
-     - 182 s
-     - 190 s
+     - 204 s
+     - 149 s
+     - 149 s
+     - 148 s
+     - 158 s
 
 The least timing margin is taken over the five common modes. At tt the worst edge error against the
-whole-lane transient is 1.9%, on the falling 200 mV step (model 688 ps, transistors 675 ps). The edges
-of the offset record agree within 1.4% to 2.2%.
+whole-lane transient is 1.9%, on the falling 200 mV step (model 688 ps, transistors 675 ps). On the
+offset record the rising edges (542 ps to 558 ps) agree within 0.3% and the falling edges (898 ps to
+956 ps) within 1.4%.
 
 Layout
 ------

@@ -251,11 +251,13 @@ at each corner through ``signoff sim``.
   the flip-flop run 15 s, the noise deck 1 s and the comparison run 57 s. At ss_hot, ss_cold, sf_cold
   and ff_cold, where no comparison runs, it takes 167 s to 180 s.
 
-The offset part of ``delay_error_pct`` at tt and 0.2 V (same run): with +15 mV at the pins a rising edge
-steps from -35 mV to +65 mV and took 542 ps in the transistor run, while a falling edge steps from
-+65 mV to -35 mV and took 898 ps (956 ps one bit after the rising edge). The model gave 554 ps, 911 ps and
-939 ps, within 2.2%, 1.4% and 1.8%. A time shift of the crossing, which gives both edges the 200 mV
-step's delay (675 ps), would have missed both by about 25%.
+The offset part of ``delay_error_pct`` at tt and 0.2 V, from the model bench in the sign-off run of
+``.ci/run`` (its ``compare/edges.csv``): with +15 mV at the pins a rising edge steps from -35 mV to
++65 mV and took 542 ps to 558 ps in the transistor run, while a falling edge steps from +65 mV to -35 mV
+and took 898 ps to 956 ps, the longer ones one bit after the rising edge. The model was within 0.3% on
+every rising edge and within 1.4% on every falling one. A time shift of the crossing, which gives both
+edges the 200 mV step's delay (675 ps), would have missed both by about 25%. In the same run the bench
+took 204 s of one core at tt and 148 s to 158 s at the other corners.
 
 Noise and transconductance
 --------------------------

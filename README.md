@@ -50,9 +50,13 @@ rx_term and rx_buf are not drawn; its notes list the leaves simulated without a 
 
 Extraction adds 40 to 100 ps to the 200 mV step delay (tt: 626 to 666 ps on the schematic, 675 to 742 ps
 extracted; ss_hot: 814 to 880 ps and 882 to 983 ps), most at vdd - 0.3 V, where the nmos pair's folding
-nodes carry the most wiring. The extracted run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: the two model
-rows and the parts listed in `signoff/pending` are not built yet. Its planted fault `nmos_drains_swapped`
-was caught by `prbs7_typical` (63 errors at tt, vdd - 0.3 V).
+nodes carry the most wiring. The extracted run, made by `.ci/run` in a clean clone, ends in
+`SIGNOFF PASS`. Its two planted faults were caught: `nmos_drains_swapped` by `prbs7_typical` (63 errors at
+tt, vdd - 0.3 V) and `vcn_vss` (the lower cascode gates of rx_sum on vss, in its schematic and layout
+script) by `model_delay` (100%, no edge). The same run records three unbounded stretch rows at every
+corner: the input-referred noise estimate (488 to 612 uV at 0.2 V, 302 to 398 uV at 1.2 V) and the
+variation of the input pairs' total transconductance over common mode (36% to 49%). What is not built
+stands in `signoff/pending`: rx_term and rx_buf are not drawn, and there is no transmitter.
 
 Each drawn leaf also has an analog configuration of its own, run by `make` and CI, with only that leaf
 drawn and the other leaves as schematics. From `signoff run signoff/rx_input.toml` and
@@ -61,7 +65,7 @@ drawn and the other leaves as schematics. From `signoff run signoff/rx_input.tom
 | leaf | DRC (Magic, KLayout) | LVS | delay spread, five corners (limit 300 ps) | area (goal) | wiring capacitance | fault |
 |---|---|---|---|---|---|---|
 | rx_input | 0 errors | match | 34 to 61 ps, worst sf_cold | 1626 um2 (at most 2500) | 254 fF | `pmos_well_vdd` caught by LVS |
-| rx_sum | 0 errors | match | 59 to 84 ps, worst ss_hot | 2042 um2 (at most 3500) | 264 fF | none planted |
+| rx_sum | 0 errors | match | 59 to 84 ps, worst ss_hot | 2042 um2 (at most 3500) | 264 fF | none here; `vcn_vss` is planted in the lane's configuration |
 
 ## Blocks
 
@@ -113,14 +117,17 @@ On a fresh machine:
     make test        # the tests of the Python measures (pytest)
     make prelayout   # the lane on its schematics alone, for the schematic column above (outside CI)
     make crossings   # the crossing corners (outside CI; see the design notes)
+    make plots       # the datasheet's curves from the last sign-off run
 
 `.ci/run` installs the Python packages, runs `make test` and `make`, and prints `signoff/pending`.
 
-`.ci/run` on a clean clone with an empty HOME (tests, stimuli, both layouts and the three sign-off runs with
-their planted faults, rx_input and rx_sum extracted) took 1044 s of wall time and 123 minutes of CPU time
-on this machine with 8 cores on 2026-12-24; `make` took 1032 s of it, and the spec check of
-`signoff/onda_rail.toml` 884 s. Before the core was drawn the same run took 5 minutes, of which the
-sign-off run took 288 s. It has not been timed on fewer cores.
+`.ci/run` on a clean clone with an empty HOME (tests, stimuli, both layouts and the three sign-off runs
+with their three planted faults, rx_input and rx_sum extracted, the model bench at every corner) took
+1031 s of wall time and 112 minutes of CPU time on this machine with 8 cores on 2026-12-24, of which the
+spec check of `signoff/onda_rail.toml` took 791 s and its two faults 178 s. The model bench took 204 s of
+one core at tt, where it also runs its comparison transient, and 148 s to 158 s at the other corners.
+Before the core was drawn the whole run took 5 minutes, and with the core drawn but no model 1044 s. It
+has not been timed on fewer cores.
 
 One PRBS7 transient at ss_cold and 0.2 V (the bench deck that sign-off wrote, run alone with
 `ngspice -b` on an idle machine) takes 47 s of one core with rx_input and rx_sum extracted and 17 s with
