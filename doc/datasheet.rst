@@ -229,8 +229,8 @@ Input offset of the 30 mismatch samples at 0.2 V and 1.2 V:
 
 .. image:: offset_histogram.png
 
-Total transconductance of the two input pairs against common mode at tt and sf_cold, from the gm bench
-(``signoff sim signoff/onda_rail.toml gm --corner tt,sf_cold``, rx_input and rx_sum extracted). The
+Total transconductance of the two input pairs against common mode at tt and sf_cold, from the gm bench,
+which runs in the same sign-off run for the ``gm_variation`` row (36% to 49% over the corners). The
 switch holds the tail current constant, and the transconductance rises by about half where the NMOS
 pair takes over (0.81 mS to 1.25 mS at tt, 0.89 mS to 1.34 mS at sf_cold):
 
@@ -345,11 +345,14 @@ Layout
 ------
 
 rx_input (1626 um2) and rx_sum (2042 um2) are drawn by Magic Tcl scripts from the kit's device
-generators; both pass Magic's DRC and the kit's KLayout deck with no violation and match their schematics
-in LVS. The input pairs are common-centroid in two-finger units with dummies at every row end, the PMOS
+generators. In the runs of ``signoff/rx_input.toml`` and ``signoff/rx_sum.toml`` made by the same
+``.ci/run``, both pass Magic's DRC and the kit's KLayout deck with no violation and match their
+schematics in LVS. The input pairs are common-centroid in two-finger units with dummies at every row end, the PMOS
 pair and the current switch share an n-well at their common source, and guard rings separate the NMOS
 and PMOS groups.
 
 .. image:: rx_input.png
 
 .. image:: rx_sum.png
+
+Both pictures are written by ``make pictures`` from the GDS that ``make layout`` draws.
