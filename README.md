@@ -124,7 +124,8 @@ On a fresh machine:
 `.ci/run` on a clean clone with an empty HOME (tests, stimuli, both layouts and the three sign-off runs
 with their three planted faults, rx_input and rx_sum extracted, the model bench at every corner) took
 1031 s of wall time and 112 minutes of CPU time on this machine with 8 cores on 2026-12-24, of which the
-spec check of `signoff/onda_rail.toml` took 791 s and its two faults 178 s. The model bench took 204 s of
+spec check of `signoff/onda_rail.toml` took 791 s and its two faults 178 s. A later clean-clone run,
+whose commit changed only documents, took 1207 s and 136 minutes of CPU time. The model bench took 204 s of
 one core at tt, where it also runs its comparison transient, and 148 s to 158 s at the other corners.
 Before the core was drawn the whole run took 5 minutes, and with the core drawn but no model 1044 s. It
 has not been timed on fewer cores.
