@@ -273,8 +273,8 @@ branch xmb5, xmbcn and xrcn 27.5%, the ``vcp`` branch with its master 12.7%). A 
 ``vcn`` and ``vcp`` would remove most of that, and has not been tried.
 
 ``benches/gm.sp`` sweeps the common mode with the blocks wired directly and a zero-volt source in each
-folding node. At tt the pmos pair alone gives 0.83 mS up to about 0.6 V, the total dips to 0.81 mS at
-0.65 V to 0.7 V where the switch hands the tail over, and the nmos pair alone gives 1.23 mS to 1.25 mS
-from 1.2 V up. The switch keeps the tail current constant, not the transconductance: the nmos pair has about 1.5 times
+folding node. At tt the pmos pair alone gives 0.81 mS to 0.83 mS up to 0.8 V, the switch hands the
+tail over between about 0.85 V and 1.15 V, and the nmos pair alone gives 1.23 mS to 1.25 mS from 1.2 V
+up. At sf_cold the handover lies between about 0.45 V and 0.8 V. The switch keeps the tail current constant, not the transconductance: the nmos pair has about 1.5 times
 the pmos pair's gm at the same tail current, so the total varies by 36% to 49% over the corners (one
 ``signoff sim`` run of the gm bench at each corner). The delay spread rows are met with that variation, so it was left as built.

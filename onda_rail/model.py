@@ -14,18 +14,19 @@ class ModelError(Exception):
 
 @dataclass
 class PadNetwork:
-    """Differential half circuit: source resistor and bond wire into the pad and half the termination.
+    """Differential half circuit: source resistor and bond wire into the pin capacitance (pad and lane)
+    and half the termination.
 
     H(s) = Rp / (L Rp C s^2 + (L + Rs Rp C) s + Rs + Rp)
     """
 
     source_ohm: float
     bond_henry: float
-    pad_farad: float
+    pin_farad: float
     load_ohm: float
 
     def coefficients(self):
-        rs, l, c, rp = self.source_ohm, self.bond_henry, self.pad_farad, self.load_ohm
+        rs, l, c, rp = self.source_ohm, self.bond_henry, self.pin_farad, self.load_ohm
         return l * rp * c, l + rs * rp * c, rs + rp
 
     @property

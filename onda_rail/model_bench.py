@@ -16,7 +16,6 @@ BIT = 2.5e-9
 SOURCE_RISE = 100e-12
 SOURCE_OHM = 50.0
 BOND_HENRY = 2e-9
-PAD_FARAD = 0.5e-12
 
 SWING = 0.1
 OFFSET = 0.015
@@ -175,16 +174,6 @@ def sweep_timeline(common_modes):
     return cm_points, diff_points, edges, stop
 
 
-def record_timeline(bits, t0, levels):
-    """Source steps of a bit record whose first bit holds from the start."""
-    points = [(0.0, levels[bits[0]])]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            points.append((t0 + k * BIT, levels[bits[k - 1]]))
-            points.append((t0 + k * BIT + SOURCE_RISE, levels[bits[k]]))
-    return points
-
-
 # decks
 
 def pwl(name, node, points):
@@ -317,6 +306,8 @@ def read_plan(path):
 def run_deck(setting, name, text, raw):
     folder = simulate(setting, name, text, raw)
     plan = read_plan(os.path.join(folder, "plan.txt"))
+    if "tstop" not in plan:
+        raise BenchError(f"{name}: plan.txt gives no tstop")
     time, vectors = read_raw(os.path.join(folder, raw), plan["tstop"])
     return plan, time, vectors
 
@@ -398,7 +389,7 @@ def measure_edges(time, vectors, edges, out_level, vdd):
     return found
 
 
-def sweep(setting):
+def sweep(setting, trip):
     levels = []
     cm = 0.1
     while cm <= setting.vdd - 0.3 + 1e-9:
@@ -408,7 +399,7 @@ def sweep(setting):
     deck = lane_deck(setting, "common-mode sweep", cm_points, diff_points, stop, "sweep.raw",
                      "xclock clk vbench clock_path high=0", ["inp", "inn", "xlane.out", "rxo"])
     plan, time, vectors = run_deck(setting, "sweep", deck, "sweep.raw")
-    found = measure_edges(time, vectors, edges, setting.vdd / 2, setting.vdd)
+    found = measure_edges(time, vectors, edges, trip, setting.vdd)
     worst = np.zeros(len(levels))
     for edge, result in zip(edges, found):
         delay = np.inf if result is None else result[2] - result[0]
@@ -617,15 +608,15 @@ def main():
 def run(setting):
     phase = clock_phase(setting.root)
 
-    # common-mode sweep and the slowest common mode
-    sweep_levels, sweep_worst = sweep(setting)
-    slowest = sweep_levels[int(np.argmax(sweep_worst))]
-    fixed = [common_mode(text, setting.vdd) for text in FIXED_LEVELS]
-    common_modes = fixed + ([slowest] if slowest not in fixed else [])
-
     # buffer trip, clock path and flip-flop window
     trip, clock_path, window = sampler_window(setting, phase)
     sampler = Sampler(phase + clock_path, window)
+
+    # common-mode sweep and the slowest common mode
+    sweep_levels, sweep_worst = sweep(setting, trip)
+    slowest = sweep_levels[int(np.argmax(sweep_worst))]
+    fixed = [common_mode(text, setting.vdd) for text in FIXED_LEVELS]
+    common_modes = fixed + ([slowest] if slowest not in fixed else [])
 
     # front-end tables
     cm_points, diff_points, edges, stop = table_timeline(common_modes, TABLE_LEVELS,
@@ -648,10 +639,10 @@ def run(setting):
         noise_values = noise(setting)
         noise_volt = max(noise_values.values()) * 1e-6
 
-    # prbs15 at every common mode
+    # prbs15 at the four common modes and the slowest one, once each where they coincide
     bits = prbs(15, PRBS15_BITS + PREAMBLE)
     errors, margins = {}, {}
-    for cm in fixed + [slowest]:
+    for cm in common_modes:
         table = tables[cm]
         if table is None:
             errors[cm], margins[cm] = PRBS15_BITS, -BIT
@@ -660,9 +651,10 @@ def run(setting):
         errors[cm], margins[cm] = lane.errors(bits, 5e-9, BIT, SWING, OFFSET, PREAMBLE)
 
     figure("prbs15_errors", sum(errors.values()))
-    for cm in fixed + [slowest]:
+    for cm in common_modes:
         figure(f"prbs15_errors_{round(cm * 1000)}mv", errors[cm])
         figure(f"margin_{round(cm * 1000)}mv_ps", margins[cm] * 1e12)
+    # model_delay is judged at the typical corner alone, so its comparison transient runs only there
     if setting.process == "tt":
         worst, rows = delay_error(setting, tables[common_mode(COMPARE_LEVEL, setting.vdd)], pad, trip, phase)
         figure("delay_error_pct", worst)
@@ -673,7 +665,7 @@ def run(setting):
     if noise_values:
         figure("jitter_rms_ps", noise_volt / pad_slope(pad, SWING) * 1e12)
     figure("divider", plan["divider"])
-    figure("pin_capacitance_ff", pad.pad_farad * 1e15)
+    figure("pin_capacitance_ff", pad.pin_farad * 1e15)
     figure("pin_lag_ps", pin_lag * 1e12)
     typical = tables[common_mode(COMPARE_LEVEL, setting.vdd)]
     if typical is not None:

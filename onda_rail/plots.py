@@ -25,8 +25,6 @@ DPI = 100
 
 LEVEL_LABEL = re.compile(r"^vdd\s*-\s*([0-9.]+)$")
 SAMPLE_FOLDER = re.compile(r"^(.+)_sample_(\d+)$")
-COMMON_MODE_NAME = re.compile(r"(^|[^a-z])(v?cm|common)")
-PAIR_NAME = re.compile(r"gm_?[np](mos|_|$)|[np]mos|[np]_?pair|pair_?[np]")
 
 
 class PlotError(Exception):
@@ -281,38 +279,14 @@ def plot_offset(run, groups, path):
 
 # transconductance against common mode
 
-def bare(name):
-    while len(name) > 3 and name[1] == "(" and name.endswith(")"):
-        name = name[2:-1]
-    return name
-
-
-def gm_vectors(scale, vectors, path):
-    """Common mode, total gm in mS and each pair's share by name, from the vectors of gm.raw."""
-    names = list(vectors)
-    levels = [name for name in names if COMMON_MODE_NAME.search(bare(name)) and "gm" not in bare(name)]
-    common_mode = vectors[levels[0]] if levels else scale
-
-    gm = [name for name in names if "gm" in bare(name)]
-    totals = [name for name in gm if re.search("tot|sum|all", bare(name))]
-    if not totals:
-        totals = [name for name in gm if not PAIR_NAME.search(bare(name))]
-    if len(totals) != 1:
-        raise PlotError(f"{path}: cannot tell the total gm among the vectors {', '.join(names)}")
-    pairs = [name for name in gm if name != totals[0] and PAIR_NAME.search(bare(name))]
-
-    def millisiemens(name):
-        values = vectors[name]
-        # a vector not named in mS whose values stay under 0.05 is taken to be in siemens,
-        # since the pairs give about 1 mS in all
-        if not bare(name).endswith("ms") and np.max(np.abs(values)) < 0.05:
-            return values * 1e3
-        return values
-
+def gm_vectors(vectors, path):
+    """Common mode, total gm and each pair's share in mS, as benches/gm.sp writes them."""
+    try:
+        common_mode, total, nmos, pmos = require(vectors, "cm", "gm_ms", "nmos_ms", "pmos_ms")
+    except RawFileError as error:
+        raise PlotError(f"{path}: {error}")
     order = np.argsort(common_mode, kind="stable")
-    total = millisiemens(totals[0])[order]
-    shares = {bare(name): millisiemens(name)[order] for name in pairs}
-    return common_mode[order], total, shares
+    return common_mode[order], total[order], {"nmos pair": nmos[order], "pmos pair": pmos[order]}
 
 
 def gm_runs(run):
@@ -333,8 +307,8 @@ def plot_gm(run, runs, path):
     figure, axes = new_figure()
     for index, (name, folder) in enumerate(runs.items()):
         raw = needed(folder / "gm.raw")
-        scale, vectors = read_raw(str(raw))
-        common_mode, total, shares = gm_vectors(scale, vectors, raw)
+        _, vectors = read_raw(str(raw))
+        common_mode, total, shares = gm_vectors(vectors, raw)
         color = f"C{index}"
         axes.plot(common_mode, total, "-", color=color, label=f"{name}, total")
         for style, (share, values) in zip((":", "--"), sorted(shares.items())):
@@ -383,7 +357,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m onda_rail.plots")
     parser.add_argument("run", nargs="?", default="build/signoff/onda_rail", help="sign-off run folder")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
-    parser.add_argument("--gm-run", help="folder of another run of the gm bench, such as 'signoff sim', for the gm plot")
     parser.add_argument(
         "--skip-absent", action="append", default=[], choices=BENCHES, metavar="BENCH",
         help="skip the plot of this bench when the run has none of its runs (repeat for more)",
@@ -429,15 +402,7 @@ def main(argv=None):
             for label, values in sorted(groups.items()):
                 print(f"{label}: sigma {sigma(values) * 1e3:.3f} mV over {len(values)} samples")
 
-        if args.gm_run:
-            gm_folder = Path(args.gm_run)
-            if not gm_folder.is_dir():
-                raise PlotError(f"{gm_folder}: no such run folder")
-            cells = extracted_cells(gm_folder)
-            where = ", ".join(cells) + " extracted" if cells else "every leaf as its schematic"
-            gm_run = Run(gm_folder, f"signoff sim signoff/onda_rail.toml gm, {where}")
-            plot_gm(gm_run, gm_runs(gm_run), out / "gm_vs_cm.png")
-        elif not absent(run, "gm", skip):
+        if not absent(run, "gm", skip):
             plot_gm(run, gm_runs(run), out / "gm_vs_cm.png")
     except (PlotError, PlanError, RawFileError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -15,7 +15,7 @@ def integrate_pad(pad, rise, stop, step=0.02e-12):
     for index, t in enumerate(times):
         source = min(t / rise, 1.0) / pad.divider
         current += step * (source - pad.source_ohm * current - voltage) / pad.bond_henry
-        voltage += step * (current - voltage / pad.load_ohm) / pad.pad_farad
+        voltage += step * (current - voltage / pad.load_ohm) / pad.pin_farad
         pins[index] = voltage
     return times, pins
 

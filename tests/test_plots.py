@@ -72,32 +72,31 @@ def test_slowest_delay():
 
 
 def test_gm_vectors_from_ngspice(gm_raw):
-    scale, vectors = read_raw(gm_raw)
-    common_mode, total, shares = plots.gm_vectors(scale, vectors, gm_raw)
+    _, vectors = read_raw(gm_raw)
+    common_mode, total, shares = plots.gm_vectors(vectors, gm_raw)
     assert common_mode[0] == pytest.approx(0.1) and common_mode[-1] == pytest.approx(1.5)
-    assert set(shares) == {"gm_nmos_ms", "gm_pmos_ms"}
-    assert np.allclose(total, shares["gm_nmos_ms"] + shares["gm_pmos_ms"])
+    assert set(shares) == {"nmos pair", "pmos pair"}
+    assert np.allclose(total, shares["nmos pair"] + shares["pmos pair"])
     assert total[0] == pytest.approx(1.2, rel=0.01)
 
 
-def test_gm_vectors_in_siemens_on_the_sweep_scale(tmp_path):
+def test_gm_vectors_sorted_by_common_mode(tmp_path):
     sweep = np.linspace(1.5, 0.1, 15)
     path = tmp_path / "gm.raw"
-    write_raw(path, ["v(v-sweep)", "gmn", "gmp", "gm_total"],
-              [sweep, 0.4e-3 * sweep, 1e-3 - 0.4e-3 * sweep, np.full(15, 1e-3)], plotname="DC transfer characteristic")
-    scale, vectors = read_raw(path)
-    common_mode, total, shares = plots.gm_vectors(scale, vectors, path)
+    write_raw(path, ["v(v-sweep)", "cm", "gm_ms", "nmos_ms", "pmos_ms"],
+              [sweep, sweep, np.full(15, 1.0), 0.4 * sweep, 1.0 - 0.4 * sweep], plotname="DC transfer characteristic")
+    _, vectors = read_raw(path)
+    common_mode, total, shares = plots.gm_vectors(vectors, path)
     assert np.all(np.diff(common_mode) > 0)
-    assert np.allclose(total, 1.0)
-    assert np.allclose(shares["gmn"], 0.4 * common_mode)
+    assert np.allclose(shares["nmos pair"], 0.4 * common_mode)
 
 
-def test_gm_vectors_without_a_total(tmp_path):
+def test_gm_vectors_missing_a_pair_fail(tmp_path):
     path = tmp_path / "gm.raw"
-    write_raw(path, ["v(v-sweep)", "gmn", "gmp"], [np.arange(3.0), np.ones(3), np.ones(3)])
-    scale, vectors = read_raw(path)
-    with pytest.raises(plots.PlotError, match="total gm"):
-        plots.gm_vectors(scale, vectors, path)
+    write_raw(path, ["v(v-sweep)", "cm", "gm_ms", "nmos_ms"], [np.arange(3.0), np.arange(3.0), np.ones(3), np.ones(3)])
+    _, vectors = read_raw(path)
+    with pytest.raises(plots.PlotError, match="pmos_ms"):
+        plots.gm_vectors(vectors, path)
 
 
 def test_absent_gm_runs_fail_unless_named(tmp_path, capsys):
