@@ -216,13 +216,12 @@ by hand-written coordinates; ``make layout`` writes ``build/layout/rx_input.gds`
 First LVS of rx_input with its dummies
 --------------------------------------
 
-The first ``signoff run signoff/rx_input.toml`` with the pairs in two-finger units, ABBAAB over BAABBA for
-the PMOS pair and the NMOS pair alike, each row with a dummy at both ends, matched uniquely: 18 devices and
+The first ``signoff run signoff/rx_input.toml`` with the pairs in two-finger units (ABBAAB over BAABBA for
+the PMOS pair, ABBA over BAAB for the NMOS pair), each row with a dummy at both ends, matched uniquely: 18 devices and
 13 nets on each side before reduction. All eight dummies (four PMOS on ``csp``, four NMOS on ``csn``) had
 drain, gate and source on one net and were dropped, leaving the schematic's 8 devices on 10 ports. Magic
 warned eight times that a device was missing one terminal, as many times as there are dummies; the match
-was unique all the same. Both faults of the drawn block were then rehearsed
-once: with ``pmos_well_vdd`` applied, LVS of rx_input failed; with ``nmos_drains_swapped`` applied to the
+was unique all the same. Both faults of the drawn block were then rehearsed once: with ``pmos_well_vdd`` applied, LVS of rx_input failed; with ``nmos_drains_swapped`` applied to the
 schematic and the layout script alike, LVS matched and the delay bench at tt found no edge of the right
 direction at 1.5 V. In the sign-off run of the lane with both blocks drawn, ``prbs7_typical`` caught it
 with 63 errors at vdd - 0.3 V.
@@ -245,8 +244,8 @@ at each corner through ``signoff sim``.
   with an error instead of a figure, because the pad network was fitted only from edges at which the
   lane's output had also switched. The fit now finds the source and pin crossings by itself, and under the
   fault the bench prints ``delay_error_pct = 100`` and 32767 errors at every common mode.
-- **Run time.** The first table run, with 5 ps steps and the levels 35, 50, 65, 80 and 120 mV, took
-  336 s of one core at tt. With 10 ps steps (as the prbs7 bench uses) and the levels 35, 65, 80 and
+- **Run time.** The first cut of the bench, with 5 ps steps and the table levels 35, 50, 65, 80 and
+  120 mV, took 336 s of one core at tt, of which the table run was 208 s. With 10 ps steps (as the prbs7 bench uses) and the levels 35, 65, 80 and
   120 mV the whole bench takes 227 s at tt, of which the table run is 121 s, the common-mode sweep 33 s,
   the flip-flop run 15 s, the noise deck 1 s and the comparison run 57 s. At ss_hot, ss_cold, sf_cold
   and ff_cold, where no comparison runs, it takes 167 s to 180 s.
