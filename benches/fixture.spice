@@ -27,3 +27,23 @@ xbuffer raw 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_1
 .subckt dout_load dout vbench
 xload dout 0 0 vbench vbench open sky130_fd_sc_hd__inv_2
 .ends dout_load
+
+* transmitter output leg, pad at the pin and bond wire out
+.subckt tx_leg pin far
+cpad pin 0 0.5p
+lbond pin far 2n
+.ends tx_leg
+
+* loopback leg: transmitter pad and bond wire, 0.3 ns of 50 ohm board line, lane bond wire and pad
+.subckt loop_leg tx rx
+xtx tx near tx_leg
+tline near 0 line 0 z0=50 td=0.3n
+lbond line rx 2n
+cpad rx 0 0.5p
+.ends loop_leg
+
+* transmitter data through a kit buffer on the bench supply, from a 0 to 1 stimulus
+.subckt data_path ndata din vbench
+bdata raw 0 v = v(vbench) * v(ndata)
+xbuffer raw 0 0 vbench vbench din sky130_fd_sc_hd__clkbuf_1
+.ends data_path
