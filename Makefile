@@ -1,5 +1,6 @@
 PYTHON ?= python3
-STIMULI := build/stim/prbs7.inc build/stim/delay.inc build/stim/cm_sweep.inc
+STIMULI := build/stim/prbs7.inc build/stim/delay.inc build/stim/cm_sweep.inc \
+  build/stim/tx_prbs7.inc build/stim/tx_startup.inc
 LAYOUTS := build/layout/rx_input.gds build/layout/rx_sum.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

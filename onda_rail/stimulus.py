@@ -2,6 +2,8 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 from onda_rail.prbs import prbs
 
 PRBS_ORDER = 7
@@ -9,6 +11,9 @@ PRBS_BITS = 143
 DELAY_LEVELS = ["0.1", "0.2", "0.9", "{vdd-0.3}"]
 SWEEP_SEGMENTS = 32
 RAMP = "1n"
+
+# a 1 us supply ramp and 200 ns of settling at 400 Mb/s
+LEAD_BITS = 480
 
 # ngspice rejects very long PWL lines, so every point gets its own continuation line
 
@@ -25,12 +30,24 @@ def level(bit):
     return "1" if bit else "-1"
 
 
-def prbs_points(bits):
-    points = [("0", level(bits[0]))]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            points.append((f"{{t0+{k}*tb}}", level(bits[k - 1])))
-            points.append((f"{{t0+{k}*tb+te}}", level(bits[k])))
+def logic_level(bit):
+    return "1" if bit else "0"
+
+
+def bit_start(k):
+    if k < 0:
+        return f"t0-{-k}*tb"
+    return f"t0+{k}*tb"
+
+
+def prbs_points(bits, first=0, levels=level):
+    """PWL points of bits numbered from first, each change starting at its bit boundary."""
+    points = [("0", levels(bits[0]))]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            start = bit_start(first + n)
+            points.append((f"{{{start}}}", levels(bits[n - 1])))
+            points.append((f"{{{start}+te}}", levels(bits[n])))
     return points
 
 
@@ -57,6 +74,30 @@ def prbs7_include():
     return "* prbs7 bits 0 to 142, +1/-1 per bit\n" + pwl_source("vdiff", "ndiff", prbs_points(bits))
 
 
+def tx_prbs7_include():
+    bits = prbs(PRBS_ORDER, PRBS_BITS)
+    return "* prbs7 bits 0 to 142, 0/1 per bit\n" + pwl_source(
+        "vdata", "ndata", prbs_points(bits, levels=logic_level)
+    )
+
+
+def tx_startup_bits(lead_bits=LEAD_BITS):
+    """PRBS7 bits -lead_bits to 142, those before bit 0 taken from the sequence's earlier cycles."""
+    period = prbs(PRBS_ORDER, 2**PRBS_ORDER - 1)
+    numbers = np.arange(-lead_bits, PRBS_BITS)
+    return period[numbers % len(period)]
+
+
+def tx_startup_include(lead_bits=LEAD_BITS):
+    # the deck sets t0={lead_bits*tb}, so the first bit starts at time 0
+    bits = tx_startup_bits(lead_bits)
+    return (
+        f".param lead_bits={lead_bits}\n"
+        f"* prbs7 bits -{lead_bits} to 142, 0/1 per bit, periodic before bit 0\n"
+        + pwl_source("vdata", "ndata", prbs_points(bits, first=-lead_bits, levels=logic_level))
+    )
+
+
 def segment_include(title, levels):
     return (
         f"* {title}\n"
@@ -80,6 +121,8 @@ def write_all(folder):
         "prbs7.inc": prbs7_include(),
         "delay.inc": delay_include(),
         "cm_sweep.inc": cm_sweep_include(),
+        "tx_prbs7.inc": tx_prbs7_include(),
+        "tx_startup.inc": tx_startup_include(),
     }
     for name, text in files.items():
         with open(os.path.join(folder, name), "w") as handle:

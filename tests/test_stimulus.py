@@ -3,6 +3,7 @@ import shutil
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from onda_rail import stimulus
 from onda_rail.prbs import prbs
@@ -82,3 +83,94 @@ def test_step_includes_in_ngspice(tmp_path, ngspice):
         assert np.allclose(np.interp(starts + rise_at - 1e-9, time, differential), -1)
         assert np.allclose(np.interp(starts + rise_at + 1e-9, time, differential), 1)
         assert np.allclose(np.interp(starts + fall_at + 1e-9, time, differential), -1)
+
+
+# transmitter data
+
+def point_times(points, t0, tb, te):
+    times = []
+    for time, _ in points:
+        if time == "0":
+            times.append(0.0)
+            continue
+        match = re.fullmatch(r"\{t0([+-]\d+)\*tb(\+te)?\}", time)
+        assert match, time
+        times.append(t0 + int(match.group(1)) * tb + (te if match.group(2) else 0.0))
+    return np.array(times)
+
+
+def test_tx_prbs7_include_text():
+    text = stimulus.tx_prbs7_include()
+    assert "\nvdata ndata 0 PWL(\n" in text
+    points = pwl_lines(text, "vdata")
+    assert points[0] == ["0", "0"]
+    assert {value for _, value in points} == {"0", "1"}
+    times = point_times(points, 2e-9, 2.5e-9, 100e-12)
+    assert np.all(np.diff(times) > 0)
+
+
+def test_tx_startup_include_text():
+    text = stimulus.tx_startup_include()
+    assert stimulus.LEAD_BITS == 480
+    assert text.splitlines()[0] == ".param lead_bits=480"
+    points = pwl_lines(text, "vdata")
+    assert {value for _, value in points} == {"0", "1"}
+    tb = 2.5e-9
+    times = point_times(points, 480 * tb, tb, 100e-12)
+    assert times[0] == 0.0
+    assert np.all(np.diff(times) > 0)
+    assert times[-1] < (480 + 143) * tb
+
+
+def test_tx_startup_bits():
+    bits = stimulus.tx_startup_bits()
+    cycle = prbs(7, 127)
+    assert len(bits) == 480 + 143
+    assert np.array_equal(bits[480:], prbs(7, 143))
+    assert bits[479] == cycle[126]
+    assert np.array_equal(bits[:480], np.tile(cycle, 4)[-480:])
+    assert list(stimulus.tx_startup_bits(5)[:6]) == list(cycle[122:]) + [cycle[0]]
+
+
+def bit_levels(time, values, t0, tb, first, count):
+    centres = t0 + (np.arange(first, first + count) + 0.5) * tb
+    return np.interp(centres, time, values)
+
+
+def test_tx_prbs7_include_in_ngspice(tmp_path, ngspice):
+    stimulus.write_all(tmp_path)
+    shutil.copy(CASES / "tx_prbs7_source.sp", tmp_path)
+    ngspice("tx_prbs7_source.sp", tmp_path)
+
+    time, vectors = read_raw(tmp_path / "tx_prbs7_source.raw", 362e-9)
+    t0, tb, te = 2e-9, 2.5e-9, 100e-12
+    levels = bit_levels(time, vectors["v(ndata)"], t0, tb, 0, 143)
+    assert np.allclose(levels[levels > 0.5], 1.0)
+    assert np.allclose(levels[levels < 0.5], 0.0)
+    assert np.array_equal((levels > 0.5).astype(int), prbs(7, 143))
+
+    # bit 6 rises, halfway through its edge at te/2
+    assert np.interp(t0 + 6 * tb + te / 2, time, vectors["v(ndata)"]) == pytest.approx(0.5, abs=1e-3)
+    assert np.interp(t0 + 6 * tb - te, time, vectors["v(ndata)"]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tx_startup_include_in_ngspice(tmp_path, ngspice):
+    stimulus.write_all(tmp_path)
+    shutil.copy(CASES / "tx_startup_source.sp", tmp_path)
+    ngspice("tx_startup_source.sp", tmp_path)
+
+    tb, te = 2.5e-9, 100e-12
+    t0 = 480 * tb
+    time, vectors = read_raw(tmp_path / "tx_startup_source.raw", 1560e-9)
+    data = vectors["v(ndata)"]
+    levels = bit_levels(time, data, t0, tb, -480, 480 + 143)
+    assert np.allclose(levels[levels > 0.5], 1.0)
+    assert np.allclose(levels[levels < 0.5], 0.0)
+    received = (levels > 0.5).astype(int)
+    assert np.array_equal(received[480:], prbs(7, 143))
+    assert received[479] == prbs(7, 127)[126]
+    assert np.array_equal(received, stimulus.tx_startup_bits())
+
+    # bit 0 is low after a high bit 126, so the edge into it starts at t0
+    assert np.interp(t0 + te / 2, time, data) == pytest.approx(0.5, abs=1e-3)
+    assert np.interp(t0 - te, time, data) == pytest.approx(1.0, abs=1e-9)
