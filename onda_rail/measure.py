@@ -188,3 +188,93 @@ def received_swing(time, inp, inn, bits, t0, tb, sample=0.9):
 def supply_power(time, current, vdd, start, stop):
     """Mean power drawn from the supply source, whose branch current is negative when it delivers."""
     return vdd * time_mean(time, -current, start, stop)
+
+
+# transmitter output
+
+# medians are taken on a uniform grid, because ngspice crowds its steps into
+# the edges and a median of its own samples would lean towards the transitions
+GRID_POINTS = 100001
+
+
+def uniform_samples(time, values, start, stop, points=GRID_POINTS):
+    return np.interp(np.linspace(start, stop, points), time, values)
+
+
+def window_samples(time, values, start, stop):
+    """Raw samples inside (start, stop), with the interpolated values at both ends."""
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return np.concatenate(([ends[0]], values[inside], [ends[1]]))
+
+
+def settled_levels(time, differential, start, stop):
+    """Time-weighted medians of the differential below and above zero, None for a side it never reaches."""
+    samples = uniform_samples(time, differential, start, stop)
+    below = samples[samples < 0]
+    above = samples[samples > 0]
+    low = float(np.median(below)) if len(below) else None
+    high = float(np.median(above)) if len(above) else None
+    return low, high
+
+
+@dataclass
+class Transition:
+    direction: int
+    zero: float
+    duration: float | None
+    complete: bool
+
+
+def transitions(time, differential, low, high, start, stop, low_fraction=0.2, high_fraction=0.8):
+    """20% to 80% time of every edge that crosses zero inside [start, stop), None where a level is never reached."""
+    # each edge is bounded by the crossings nearest its zero crossing, so ringing
+    # about the 20% or 80% level cannot shorten it
+    span = high - low
+    found = []
+    for direction in (RISING, FALLING):
+        if direction == RISING:
+            begin_level, end_level = low + low_fraction * span, low + high_fraction * span
+        else:
+            begin_level, end_level = low + high_fraction * span, low + low_fraction * span
+        begins = crossings(time, differential, begin_level, direction)
+        ends = crossings(time, differential, end_level, direction)
+        for zero in crossings(time, differential, 0.0, direction, start, stop):
+            before = begins[begins <= zero]
+            after = ends[ends >= zero]
+            if len(before) and len(after):
+                found.append(Transition(direction, float(zero), float(after[0] - before[-1]), True))
+            else:
+                found.append(Transition(direction, float(zero), None, False))
+    found.sort(key=lambda transition: transition.zero)
+    return found
+
+
+def excursion(time, values, start, stop):
+    """Time-weighted median of a waveform over [start, stop], with its lowest and highest sample."""
+    median = float(np.median(uniform_samples(time, values, start, stop)))
+    samples = window_samples(time, values, start, stop)
+    return median, float(np.min(samples)), float(np.max(samples))
+
+
+# start-up
+
+def bit_means(time, values, t0, tb, first, count):
+    """Mean of a waveform over each bit interval t0 + k*tb to t0 + (k+1)*tb, k from first on."""
+    return np.array([
+        time_mean(time, values, t0 + k * tb, t0 + (k + 1) * tb) for k in range(first, first + count)
+    ])
+
+
+def farthest(values, reference):
+    return values[int(np.argmax(np.abs(np.asarray(values) - reference)))]
+
+
+def settled_from(values, reference, band):
+    """Index from which every value lies within band of reference, or None if the last does not."""
+    outside = np.nonzero(np.abs(np.asarray(values) - reference) > band)[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(values) - 1:
+        return None
+    return int(outside[-1]) + 1

@@ -4,6 +4,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 from onda_rail import measure
 from onda_rail.checker import CheckerError, check_bits
 from onda_rail.prbs import prbs
@@ -11,13 +13,19 @@ from onda_rail.rawfile import RawFileError, read_raw, require
 
 PLAN_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
-COMMON_KEYS = ("vdd", "tstop", "swing")
-BENCH_KEYS = {
-    "prbs7": ("rate", "t0", "te", "bits", "preamble", "order", "lag_min", "lag_max"),
-    "delay": ("seg", "rise_at", "fall_at", "segments"),
-    "cm_sweep": ("seg", "rise_at", "fall_at", "segments"),
-    "duty": ("period", "settle", "periods"),
-    "offset": (),
+RECEIVER_KEYS = ("vdd", "tstop", "swing")
+TRANSMITTER_KEYS = ("vdd", "tstop")
+BIT_KEYS = ("rate", "t0", "te", "bits", "preamble")
+CHECKER_KEYS = BIT_KEYS + ("order", "lag_min", "lag_max")
+PLAN_KEYS = {
+    "prbs7": RECEIVER_KEYS + CHECKER_KEYS,
+    "delay": RECEIVER_KEYS + ("seg", "rise_at", "fall_at", "segments"),
+    "cm_sweep": RECEIVER_KEYS + ("seg", "rise_at", "fall_at", "segments"),
+    "duty": RECEIVER_KEYS + ("period", "settle", "periods"),
+    "offset": RECEIVER_KEYS,
+    "tx_tran": TRANSMITTER_KEYS + BIT_KEYS,
+    "tx_startup": TRANSMITTER_KEYS + CHECKER_KEYS + ("ramp", "vcmref"),
+    "loopback": TRANSMITTER_KEYS + CHECKER_KEYS,
 }
 INTEGER_KEYS = ("bits", "preamble", "order", "lag_min", "lag_max", "segments", "periods")
 
@@ -48,7 +56,7 @@ def read_plan(path, bench):
                 raise PlanError(f"{path}:{number}: {key} is given twice")
             plan[key] = value
 
-    for key in COMMON_KEYS + BENCH_KEYS[bench]:
+    for key in PLAN_KEYS[bench]:
         if key not in plan:
             raise PlanError(f"{path}: no {key} for bench {bench}")
     for key in INTEGER_KEYS:
@@ -154,12 +162,135 @@ def post_offset(plan, raw):
     figure("offset_mv", value * 1e3)
 
 
+# transmitter benches
+
+SETTLE_BAND = 10e-3
+
+
+def record_window(time, start, stop):
+    stop = min(stop, time[-1])
+    if start >= stop:
+        raise ValueError(f"window from {start:.6g} s to {stop:.6g} s is empty")
+    return start, stop
+
+
+def check_lane(bench, plan, time, clock, data):
+    bits = prbs(plan["order"], plan["bits"])
+    result = check_bits(
+        time, clock, data, plan["vdd"], bits, plan["t0"], 1.0 / plan["rate"],
+        plan["preamble"], plan["lag_min"], plan["lag_max"],
+    )
+    if result.preamble_mismatches:
+        note(bench, f"{result.preamble_mismatches} preamble bits differ at the locked lag")
+    return result
+
+
+def lane_figures(result):
+    figure("errors", result.errors)
+    figure("bits", result.compared)
+    figure("lag", result.lag)
+
+
+def post_tx_tran(plan, raw):
+    time, vectors = read_raw(raw, plan["tstop"])
+    outp, outn, termp, termn, current = require(
+        vectors, "v(outp)", "v(outn)", "v(termp)", "v(termn)", "i(vdd)"
+    )
+    tb = 1.0 / plan["rate"]
+    start, stop = record_window(time, plan["t0"] + plan["preamble"] * tb, plan["tstop"])
+    window = stop - start
+
+    differential = termp - termn
+    low, high = measure.settled_levels(time, differential, start, stop)
+    levels = low is not None and high is not None
+    edges = measure.transitions(time, differential, low, high, start, stop) if levels else []
+    incomplete = [edge for edge in edges if not edge.complete]
+    if not edges:
+        note("tx_tran", "no transition in the window, transition set to the window")
+        worst = window
+    elif incomplete:
+        note("tx_tran", f"edge at {incomplete[0].zero:.6g} s never reaches 20% or 80%, transition set to the window")
+        worst = window
+    else:
+        worst = max(edge.duration for edge in edges)
+    if levels:
+        swing = high - low
+    else:
+        side = "below" if low is None else "above"
+        note("tx_tran", f"differential never goes {side} zero, vod set to 0")
+        swing = 0.0
+
+    median, lowest, highest = measure.excursion(time, 0.5 * (outp + outn), start, stop)
+    power = measure.supply_power(time, current, plan["vdd"], start, stop)
+
+    figure("transition_ps", worst * 1e12)
+    figure("vod_mv", swing / 2 * 1e3)
+    figure("cm_dip_mv", (median - lowest) * 1e3)
+    figure("cm_spike_mv", (highest - median) * 1e3)
+    figure("cm_ripple_mv", (highest - lowest) * 1e3)
+    figure("power_mw", power * 1e3)
+
+
+def post_tx_startup(plan, raw):
+    time, vectors = read_raw(raw, plan["tstop"])
+    outp, outn, clock, data = require(vectors, "v(outp)", "v(outn)", "v(rclk)", "v(dout)")
+    result = check_lane("tx_startup", plan, time, clock, data)
+
+    tb = 1.0 / plan["rate"]
+    t0 = plan["t0"]
+    ramp = plan["ramp"]
+
+    # bit intervals on the t0 grid from the first that starts once the supply is up
+    first = math.ceil((ramp - t0) / tb - 1e-3)
+    if first > 0:
+        raise ValueError(f"ramp ends at {ramp:.6g} s, after bit 0")
+    since_ramp = measure.bit_means(time, 0.5 * (outp + outn), t0, tb, first, plan["bits"] - first)
+    from_t0 = since_ramp[-first:]
+    compared = from_t0[plan["preamble"]:plan["preamble"] + result.compared]
+    settled = measure.settled_from(since_ramp, np.mean(compared), SETTLE_BAND)
+    if settled is None:
+        note("tx_startup", "common mode never settles, settling set to the time from ramp to tstop")
+        settle = min(plan["tstop"], time[-1]) - ramp
+    else:
+        settle = t0 + (first + settled) * tb - ramp
+
+    farthest = measure.farthest(from_t0, plan["vcmref"])
+    lane_figures(result)
+    figure("cm_mv", farthest * 1e3)
+    figure("settle_ns", settle * 1e9)
+
+
+def post_loopback(plan, raw):
+    time, vectors = read_raw(raw, plan["tstop"])
+    inp, inn, clock, data = require(vectors, "v(inp)", "v(inn)", "v(rclk)", "v(dout)")
+    result = check_lane("loopback", plan, time, clock, data)
+
+    tb = 1.0 / plan["rate"]
+    start = plan["t0"] + plan["preamble"] * tb
+    start, stop = record_window(time, start, start + result.compared * tb)
+    low, high = measure.settled_levels(time, inp - inn, start, stop)
+    if low is None or high is None:
+        side = "below" if low is None else "above"
+        note("loopback", f"pin differential never goes {side} zero, swing set to 0")
+        swing = 0.0
+    else:
+        swing = high - low
+    common = measure.time_mean(time, 0.5 * (inp + inn), start, stop)
+
+    lane_figures(result)
+    figure("swing_mv", swing * 1e3)
+    figure("cm_mv", common * 1e3)
+
+
 POSTS = {
     "prbs7": post_prbs7,
     "delay": post_delay,
     "cm_sweep": post_cm_sweep,
     "duty": post_duty,
     "offset": post_offset,
+    "tx_tran": post_tx_tran,
+    "tx_startup": post_tx_startup,
+    "loopback": post_loopback,
 }
 
 

@@ -57,16 +57,16 @@ def prbs_bits():
     return prbs(7, 143)
 
 
-def lane_record(received, lag=2, phase=0.6, clock_to_q=150e-12, tail=None, step=None):
+def lane_record(received, lag=2, phase=0.6, clock_to_q=150e-12, tail=None, step=None, t0=T0):
     """Time, pins, clock and flip-flop output of a lane that returns received[n - lag] at edge n."""
     step = TB / 50 if step is None else step
     tail = lag + 2 if tail is None else tail
-    stop = T0 + (len(received) + tail) * TB
+    stop = t0 + (len(received) + tail) * TB
     time = np.arange(0.0, stop + step / 2, step)
 
     sent = prbs_bits()
     levels = 2.0 * sent - 1.0
-    changes = [(T0 + k * TB, levels[k]) for k in range(1, len(sent)) if sent[k] != sent[k - 1]]
+    changes = [(t0 + k * TB, levels[k]) for k in range(1, len(sent)) if sent[k] != sent[k - 1]]
     differential = 0.05 * ramps(time, changes, levels[0], TE)
     inp = 0.2 + differential / 2
     inn = 0.2 - differential / 2
@@ -74,11 +74,11 @@ def lane_record(received, lag=2, phase=0.6, clock_to_q=150e-12, tail=None, step=
     clock_changes = []
     data_changes = []
     state = 0
-    edge = T0 + (phase - 2) * TB
+    edge = t0 + (phase - 2) * TB
     while edge < stop:
         clock_changes.append((edge, VDD))
         clock_changes.append((edge + TB / 2, 0.0))
-        n = int(np.floor((edge - T0) / TB))
+        n = int(np.floor((edge - t0) / TB))
         bit = received[n - lag] if 0 <= n - lag < len(received) else 0
         if bit != state:
             data_changes.append((edge + clock_to_q, VDD * bit))
@@ -87,6 +87,63 @@ def lane_record(received, lag=2, phase=0.6, clock_to_q=150e-12, tail=None, step=
     clock = ramps(time, clock_changes, 0.0, 30e-12)
     data = ramps(time, data_changes, 0.0, 40e-12)
     return time, inp, inn, clock, data
+
+
+# transmitter records
+
+def shaped(time, changes, initial):
+    """Piecewise-linear waveform that moves to each level over its own edge, from (start, level, edge)."""
+    values = np.full_like(time, float(initial))
+    previous = initial
+    for start, level, edge in changes:
+        values += (level - previous) * np.clip((time - start) / edge, 0.0, 1.0)
+        previous = level
+    return values
+
+
+def glitch(time, start, depth, width):
+    """Triangle of the given depth, from start to start + width, peaking halfway."""
+    return depth * np.clip(1.0 - np.abs(time - start - width / 2) / (width / 2), 0.0, 1.0)
+
+
+def ringing(time, start, amplitude, period=200e-12, decay=300e-12):
+    after = np.clip(time - start, 0.0, None)
+    return amplitude * np.sin(2 * np.pi * after / period) * np.exp(-after / decay)
+
+
+def tx_record(rise, fall, high=0.23, low=-0.17, dip=0.04, spike=0.015, ring=0.0, bits=None, runt=None,
+              step=5e-12):
+    """Transmitter pins and termination, with linear 0% to 100% edges of rise and fall seconds at the termination."""
+    # the pins have faster edges and their own common mode, which dips then spikes at every edge
+    bits = prbs_bits() if bits is None else np.asarray(bits)
+    stop = T0 + (len(bits) + 2) * TB
+    time = np.arange(0.0, stop + step / 2, step)
+    levels = np.where(bits == 1, high, low)
+    if runt is not None:
+        levels[runt] = (high + low) / 2
+
+    changes = []
+    pin_changes = []
+    rings = np.zeros_like(time)
+    common = np.full_like(time, 0.2)
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        start = T0 + k * TB
+        edge = rise if bits[k] else fall
+        changes.append((start, levels[k], edge))
+        pin_changes.append((start, levels[k], 50e-12))
+        rings += ringing(time, start + edge, (1.0 if bits[k] else -1.0) * ring * (high - low))
+        common -= glitch(time, start, dip, 100e-12)
+        common += glitch(time, start + 100e-12, spike, 100e-12)
+
+    differential = shaped(time, changes, levels[0]) + rings
+    pins = shaped(time, pin_changes, levels[0])
+    return {
+        "time": time,
+        "v(outp)": common + pins / 2, "v(outn)": common - pins / 2,
+        "v(termp)": 0.25 + differential / 2, "v(termn)": 0.25 - differential / 2,
+    }
 
 
 # step record

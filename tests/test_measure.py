@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from onda_rail import measure
-from synthetic import FALL_AT, LEVELS, RISE_AT, SEG, T0, TB, VDD, lane_record, prbs_bits, ramps, step_record
+from synthetic import (
+    FALL_AT, LEVELS, RISE_AT, SEG, T0, TB, VDD, lane_record, prbs_bits, ramps, step_record, tx_record,
+)
 
 PS = 1e-12
 RISE_WINDOW = FALL_AT - RISE_AT
@@ -202,3 +204,107 @@ def test_supply_power():
     current = np.where(time < 50e-9, -0.5e-3, -1.5e-3)
     assert measure.supply_power(time, current, 1.8, 20e-9, 80e-9) == pytest.approx(1.8e-3, rel=1e-3)
     assert measure.supply_power(time, current, 1.8, 60e-9, 80e-9) == pytest.approx(2.7e-3, rel=1e-6)
+
+
+# transmitter output
+
+WINDOW = (T0 + 16 * TB, T0 + 145 * TB)
+
+
+def tx_edges(rise, fall, **options):
+    record = tx_record(rise * PS, fall * PS, **options)
+    time = record["time"]
+    differential = record["v(termp)"] - record["v(termn)"]
+    low, high = measure.settled_levels(time, differential, *WINDOW)
+    return measure.transitions(time, differential, low, high, *WINDOW), (low, high)
+
+
+def test_settled_levels_are_time_weighted():
+    # ngspice-like record, 100 samples in every 200 ps edge and 10 in every 2.3 ns flat
+    time = [0.0]
+    for start in np.arange(0, 100e-9, 2.5e-9):
+        time += list(start + np.linspace(0, 200e-12, 101)[1:])
+        time += list(start + np.linspace(200e-12, 2.5e-9, 11)[1:])
+    time = np.array(time)
+    changes = [(start, 0.2 if n % 2 == 0 else -0.15) for n, start in enumerate(np.arange(0, 100e-9, 2.5e-9))]
+    differential = ramps(time, changes, -0.15, 200e-12)
+    low, high = measure.settled_levels(time, differential, 10e-9, 90e-9)
+    assert low == pytest.approx(-0.15, abs=1e-3)
+    assert high == pytest.approx(0.2, abs=1e-3)
+
+
+def test_settled_levels_of_a_stuck_output():
+    time = np.linspace(0, 100e-9, 1001)
+    assert measure.settled_levels(time, np.full_like(time, 0.2), 0, 100e-9) == (None, pytest.approx(0.2))
+    assert measure.settled_levels(time, np.full_like(time, -0.2), 0, 100e-9) == (pytest.approx(-0.2), None)
+
+
+def test_known_transitions():
+    edges, (low, high) = tx_edges(300, 100)
+    assert (low, high) == (pytest.approx(-0.17, abs=1e-6), pytest.approx(0.23, abs=1e-6))
+    rising = [edge.duration / PS for edge in edges if edge.direction == measure.RISING]
+    falling = [edge.duration / PS for edge in edges if edge.direction == measure.FALLING]
+    assert all(edge.complete for edge in edges)
+    assert rising == pytest.approx([180] * len(rising), abs=0.5)
+    assert falling == pytest.approx([60] * len(falling), abs=0.5)
+
+    # every edge of bits 16 to 142 whose zero crossing lies inside the window
+    bits = prbs_bits()
+    assert len(edges) == int(np.sum(bits[16:] != bits[15:-1]))
+
+
+def test_ringing_does_not_shorten_a_transition():
+    # the overshoot rings back below 80%, whose later crossings must be ignored
+    edges, _ = tx_edges(300, 100, ring=0.4)
+    rising = [edge.duration / PS for edge in edges if edge.direction == measure.RISING]
+    falling = [edge.duration / PS for edge in edges if edge.direction == measure.FALLING]
+    assert rising == pytest.approx([180] * len(rising), abs=2)
+    assert falling == pytest.approx([60] * len(falling), abs=2)
+
+
+def test_transition_cut_by_the_record_end():
+    time = np.linspace(0, 10e-9, 10001)
+    differential = ramps(time, [(2e-9, 0.2), (9.8e-9, -0.2)], -0.2, 300e-12)
+    edges = measure.transitions(time, differential, -0.2, 0.2, 1e-9, 10e-9)
+    assert [edge.complete for edge in edges] == [True, False]
+    assert edges[0].duration == pytest.approx(180e-12, abs=1e-13)
+    assert edges[1].duration is None
+
+
+@pytest.mark.parametrize("dip, spike", [(0.04, 0.015), (0.015, 0.04)])
+def test_common_mode_excursion_in_both_orders(dip, spike):
+    record = tx_record(200e-12, 200e-12, dip=dip, spike=spike)
+    common = 0.5 * (record["v(outp)"] + record["v(outn)"])
+    median, lowest, highest = measure.excursion(record["time"], common, *WINDOW)
+    assert median == pytest.approx(0.2, abs=1e-9)
+    assert median - lowest == pytest.approx(dip, abs=1e-6)
+    assert highest - median == pytest.approx(spike, abs=1e-6)
+
+
+def test_excursion_keeps_a_peak_between_grid_points():
+    # a 2 ps spike that the uniform grid steps over is still seen in the raw samples
+    time = np.array([0.0, 50e-9, 50e-9 + 1e-12, 50e-9 + 2e-12, 100e-9])
+    values = np.array([0.2, 0.2, 0.3, 0.2, 0.2])
+    assert measure.excursion(time, values, 0, 100e-9) == (pytest.approx(0.2), pytest.approx(0.2), pytest.approx(0.3))
+
+
+# start-up
+
+def test_bit_means():
+    time = np.linspace(0, 100e-9, 100001)
+    values = 1e7 * time
+    means = measure.bit_means(time, values, 20e-9, 10e-9, -1, 4)
+    assert means == pytest.approx([0.15, 0.25, 0.35, 0.45])
+
+
+@pytest.mark.parametrize("values, expected", [([0.19, 0.2, 0.23], 0.23), ([0.17, 0.2, 0.22], 0.17)])
+def test_farthest_in_both_orders(values, expected):
+    assert measure.farthest(values, 0.2) == expected
+    assert measure.farthest(values[::-1], 0.2) == expected
+
+
+def test_settled_from():
+    assert measure.settled_from([0.3, 0.25, 0.205, 0.2, 0.2], 0.2, 0.01) == 2
+    assert measure.settled_from([0.3, 0.205, 0.25, 0.2, 0.2], 0.2, 0.01) == 3
+    assert measure.settled_from([0.2, 0.2, 0.2], 0.2, 0.01) == 0
+    assert measure.settled_from([0.3, 0.2, 0.18], 0.2, 0.01) is None

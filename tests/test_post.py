@@ -8,7 +8,7 @@ import pytest
 
 from synthetic import (
     FALL_AT, LEVELS, RISE_AT, SEG, T0, TB, TE, VDD,
-    lane_record, prbs_bits, ramps, step_record, write_plan, write_raw,
+    glitch, lane_record, prbs_bits, ramps, step_record, tx_record, write_plan, write_raw,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -300,3 +300,327 @@ def test_no_run_folder():
     )
     assert result.returncode == 2
     assert result.stdout == ""
+
+
+# transmitter runs
+
+TX_START = T0 + 16 * TB
+
+
+def tx_tran_run(folder, rise=200, fall=200, names=None, **options):
+    record = tx_record(rise * PS, fall * PS, **options)
+    time = record["time"]
+
+    # a larger glitch and a lower current before the window, which must not count
+    record["v(outp)"] = record["v(outp)"] - glitch(time, T0 + 3 * TB, 0.1, 100e-12)
+    record["v(outn)"] = record["v(outn)"] - glitch(time, T0 + 3 * TB, 0.1, 100e-12)
+    record["i(vdd)"] = -2.2e-3 - 0.1e-3 * np.clip((time - TX_START) / 5e-12, 0.0, 1.0)
+
+    names = list(record) if names is None else names
+    write_raw(folder / "tx_tran.raw", names, [record[name] for name in names])
+    write_plan(folder / "plan.txt", {
+        "vdd": VDD, "tstop": float(time[-1]), "rate": 1 / TB, "t0": T0, "te": TE, "bits": 143, "preamble": 16,
+    })
+    return time
+
+
+def tx_tran_window(time):
+    return (time[-1] - TX_START) / PS
+
+
+def test_tx_tran_figures(tmp_path):
+    tx_tran_run(tmp_path, rise=300, fall=100)
+    result, figures = run_post("tx_tran", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert set(figures) == {"transition_ps", "vod_mv", "cm_dip_mv", "cm_spike_mv", "cm_ripple_mv", "power_mw"}
+    assert figures["transition_ps"] == pytest.approx(180, abs=0.5)
+    assert figures["vod_mv"] == pytest.approx(200, abs=0.01)
+    assert figures["cm_dip_mv"] == pytest.approx(40, abs=0.01)
+    assert figures["cm_spike_mv"] == pytest.approx(15, abs=0.01)
+    assert figures["cm_ripple_mv"] == pytest.approx(55, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(1.8 * 2.3, rel=1e-4)
+
+
+@pytest.mark.parametrize("rise, fall", [(300, 100), (100, 300), (250, 240), (240, 250)])
+def test_tx_tran_worst_edge_in_both_orders(tmp_path, rise, fall):
+    tx_tran_run(tmp_path, rise=rise, fall=fall)
+    result, figures = run_post("tx_tran", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["transition_ps"] == pytest.approx(0.6 * max(rise, fall), abs=0.5)
+
+
+def test_tx_tran_ringing(tmp_path):
+    tx_tran_run(tmp_path, rise=300, fall=100, ring=0.4)
+    result, figures = run_post("tx_tran", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["transition_ps"] == pytest.approx(180, abs=2)
+    assert figures["vod_mv"] == pytest.approx(200, abs=2)
+
+
+@pytest.mark.parametrize("dip, spike", [(0.04, 0.015), (0.015, 0.04)])
+def test_tx_tran_dip_and_spike_in_both_orders(tmp_path, dip, spike):
+    tx_tran_run(tmp_path, dip=dip, spike=spike)
+    result, figures = run_post("tx_tran", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["cm_dip_mv"] == pytest.approx(dip * 1e3, abs=0.01)
+    assert figures["cm_spike_mv"] == pytest.approx(spike * 1e3, abs=0.01)
+    assert figures["cm_ripple_mv"] == pytest.approx((dip + spike) * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("first, side", [(0, "below"), (5, "below"), (143, "above")])
+def test_tx_tran_no_transition(tmp_path, first, side):
+    # the output is low until bit first and high after it, so any edge comes before the window
+    bits = np.zeros(143, dtype=int)
+    bits[first:] = 1
+    time = tx_tran_run(tmp_path, bits=bits)
+    result, figures = run_post("tx_tran", tmp_path)
+    assert result.returncode == 0
+    assert figures["transition_ps"] == pytest.approx(tx_tran_window(time), rel=1e-6)
+    assert figures["vod_mv"] == 0
+    assert "no transition in the window" in result.stderr
+    assert f"never goes {side} zero" in result.stderr
+
+
+def test_tx_tran_runt_pulse(tmp_path):
+    # a one-bit pulse to the middle level crosses zero but never 80%, so each of
+    # its edges runs to the next full edge of the same direction
+    bits = prbs_bits()
+    runt = next(k for k in range(40, 140) if bits[k] and not bits[k - 1] and not bits[k + 1])
+    tx_tran_run(tmp_path, rise=200, fall=200, runt=runt)
+    result, figures = run_post("tx_tran", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    next_rise = next(k for k in range(runt + 1, 143) if bits[k] and not bits[k - 1])
+    last_fall = max(k for k in range(1, runt) if bits[k - 1] and not bits[k])
+    rising = (next_rise - runt) * TB + 160e-12 - 80e-12
+    falling = (runt + 1 - last_fall) * TB + 120e-12 - 40e-12
+    assert figures["transition_ps"] == pytest.approx(max(rising, falling) / PS, abs=1)
+    assert figures["transition_ps"] > 2 * TB / PS
+
+
+def test_tx_tran_missing_raw(tmp_path):
+    tx_tran_run(tmp_path)
+    (tmp_path / "tx_tran.raw").unlink()
+    assert_unreadable("tx_tran", tmp_path, "no such file")
+
+
+def test_tx_tran_truncated(tmp_path):
+    tx_tran_run(tmp_path)
+    raw = tmp_path / "tx_tran.raw"
+    data = raw.read_bytes()
+    raw.write_bytes(data[: len(data) - 6 * 8 * 300])
+    assert_unreadable("tx_tran", tmp_path, "truncated")
+
+
+def test_tx_tran_missing_vector(tmp_path):
+    tx_tran_run(tmp_path, names=["time", "v(outp)", "v(outn)", "v(termp)", "i(vdd)"])
+    assert_unreadable("tx_tran", tmp_path, "v(termn)")
+
+
+def test_tx_tran_plan_without_a_key(tmp_path):
+    tx_tran_run(tmp_path)
+    plan = (tmp_path / "plan.txt").read_text()
+    (tmp_path / "plan.txt").write_text(re.sub(r"preamble = \S+\n", "", plan))
+    assert_unreadable("tx_tran", tmp_path, "no preamble")
+
+
+def test_swing_still_needed_by_the_receiver_benches(tmp_path):
+    prbs7_run(tmp_path)
+    plan = (tmp_path / "plan.txt").read_text()
+    (tmp_path / "plan.txt").write_text(re.sub(r"swing = \S+\n", "", plan))
+    assert_unreadable("prbs7", tmp_path, "no swing")
+
+
+# start-up
+
+START_T0 = 60 * TB
+START_RAMP = 20 * TB
+SETTLE = 45e-9
+
+
+def startup_common(time, bump=False, drift=False, marks=()):
+    """Pin common mode that rises with the supply, falls linearly from 0.3 V to 0.2 V over 50 ns, then holds."""
+    common = np.interp(time, [0.0, START_RAMP, START_RAMP + 50e-9], [0.0, 0.3, 0.2])
+    edge = 5e-12
+    if bump:
+        common += 0.03 * ramps(time, [(START_T0 - 2 * TB, 1.0), (START_T0, 0.0)], 0.0, edge)
+    if drift:
+        common += np.interp(time, [START_T0, START_T0 + 143 * TB], [-0.02, 0.02])
+    for bit, offset in marks:
+        start = START_T0 + bit * TB
+        common += offset * ramps(time, [(start, 1.0), (start + TB, 0.0)], 0.0, edge)
+    return common
+
+
+def startup_run(folder, received=None, ramp=START_RAMP, names=None, **options):
+    received = prbs_bits() if received is None else received
+    time, inp, inn, clock, data = lane_record(received, step=5e-12, t0=START_T0)
+    common = startup_common(time, **options)
+    pins = 4 * (inp - inn)
+    columns = {
+        "time": time, "v(outp)": common + pins / 2, "v(outn)": common - pins / 2,
+        "v(rclk)": clock, "v(clk)": clock, "v(dout)": data,
+    }
+    names = ["time", "v(outp)", "v(outn)", "v(rclk)", "v(dout)"] if names is None else names
+    write_raw(folder / "tx_startup.raw", names, [columns[name] for name in names])
+    write_plan(folder / "plan.txt", {
+        "vdd": VDD, "tstop": float(time[-1]), "rate": 1 / TB, "t0": START_T0, "te": TE,
+        "bits": 143, "preamble": 16, "order": 7, "lag_min": 0, "lag_max": 4, "ramp": ramp, "vcmref": 0.2,
+    })
+    return time
+
+
+def test_tx_startup_figures(tmp_path):
+    startup_run(tmp_path)
+    result, figures = run_post("tx_startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert set(figures) == {"errors", "bits", "lag", "cm_mv", "settle_ns"}
+    assert (figures["errors"], figures["bits"], figures["lag"]) == (0, 127, 2)
+    assert figures["cm_mv"] == pytest.approx(200, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(SETTLE * 1e9, abs=0.01)
+
+
+def test_tx_startup_settling_on_the_bit_grid(tmp_path):
+    # a ramp 1 ns late is counted from the next bit boundary of the t0 grid
+    startup_run(tmp_path, ramp=START_RAMP + 1e-9)
+    result, figures = run_post("tx_startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_ns"] == pytest.approx(SETTLE * 1e9 - 1, abs=0.01)
+
+
+def test_tx_startup_settles_only_once_it_stays(tmp_path):
+    # two bits 30 mV high just before t0 leave the band after it was entered
+    startup_run(tmp_path, bump=True)
+    result, figures = run_post("tx_startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_ns"] == pytest.approx((START_T0 - START_RAMP) * 1e9, abs=0.01)
+
+
+def test_tx_startup_never_settles(tmp_path):
+    time = startup_run(tmp_path, drift=True)
+    result, figures = run_post("tx_startup", tmp_path)
+    assert result.returncode == 0
+    assert figures["settle_ns"] == pytest.approx((time[-1] - START_RAMP) * 1e9, rel=1e-6)
+    assert "never settles" in result.stderr
+    assert figures["cm_mv"] == pytest.approx(180, abs=0.2)
+
+
+@pytest.mark.parametrize("marks, expected", [
+    (((60, -0.008), (100, 0.009)), 209),
+    (((60, -0.009), (100, 0.008)), 191),
+    (((100, -0.008), (60, 0.009)), 209),
+    (((100, -0.009), (60, 0.008)), 191),
+])
+def test_tx_startup_farthest_common_mode_in_both_orders(tmp_path, marks, expected):
+    startup_run(tmp_path, marks=marks)
+    result, figures = run_post("tx_startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["cm_mv"] == pytest.approx(expected, abs=0.05)
+    assert figures["settle_ns"] == pytest.approx(SETTLE * 1e9, abs=0.01)
+
+
+def test_tx_startup_inverted_data(tmp_path):
+    startup_run(tmp_path, received=1 - prbs_bits())
+    result, figures = run_post("tx_startup", tmp_path)
+    assert result.returncode == 0
+    assert figures["errors"] >= 63
+    assert figures["bits"] == 127
+
+
+def test_tx_startup_missing_raw(tmp_path):
+    startup_run(tmp_path)
+    (tmp_path / "tx_startup.raw").unlink()
+    assert_unreadable("tx_startup", tmp_path, "no such file")
+
+
+def test_tx_startup_truncated(tmp_path):
+    startup_run(tmp_path)
+    raw = tmp_path / "tx_startup.raw"
+    data = raw.read_bytes()
+    raw.write_bytes(data[: len(data) - 5 * 8 * 1000])
+    assert_unreadable("tx_startup", tmp_path, "truncated")
+
+
+def test_tx_startup_missing_vector(tmp_path):
+    startup_run(tmp_path, names=["time", "v(outp)", "v(outn)", "v(clk)", "v(dout)"])
+    assert_unreadable("tx_startup", tmp_path, "v(rclk)")
+
+
+@pytest.mark.parametrize("key", ["ramp", "vcmref", "order"])
+def test_tx_startup_plan_without_a_key(tmp_path, key):
+    startup_run(tmp_path)
+    plan = (tmp_path / "plan.txt").read_text()
+    (tmp_path / "plan.txt").write_text(re.sub(rf"{key} = \S+\n", "", plan))
+    assert_unreadable("tx_startup", tmp_path, f"no {key}")
+
+
+def test_tx_startup_ramp_after_t0(tmp_path):
+    startup_run(tmp_path, ramp=START_T0 + TB)
+    assert_unreadable("tx_startup", tmp_path, "after bit 0")
+
+
+# loopback
+
+def loopback_run(folder, received=None, names=None):
+    received = prbs_bits() if received is None else received
+    time, inp, inn, clock, data = lane_record(received, step=10e-12)
+
+    # 10 mV on inp alone, and a common mode 50 mV higher before the compared bits
+    early = 0.05 * (time < T0 + 16 * TB)
+    columns = {
+        "time": time, "v(inp)": inp + 0.01 + early, "v(inn)": inn + early, "v(rclk)": clock, "v(dout)": data,
+    }
+    names = list(columns) if names is None else names
+    write_raw(folder / "loopback.raw", names, [columns[name] for name in names])
+    write_plan(folder / "plan.txt", {
+        "vdd": VDD, "tstop": float(time[-1]), "rate": 1 / TB, "t0": T0, "te": TE,
+        "bits": 143, "preamble": 16, "order": 7, "lag_min": 0, "lag_max": 4,
+    })
+
+
+def test_loopback_figures(tmp_path):
+    loopback_run(tmp_path)
+    result, figures = run_post("loopback", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert set(figures) == {"errors", "bits", "lag", "swing_mv", "cm_mv"}
+    assert (figures["errors"], figures["bits"], figures["lag"]) == (0, 127, 2)
+    assert figures["swing_mv"] == pytest.approx(100, abs=0.01)
+    assert figures["cm_mv"] == pytest.approx(205, abs=0.1)
+
+
+def test_loopback_errors(tmp_path):
+    received = prbs_bits().copy()
+    received[[40, 41, 90]] ^= 1
+    loopback_run(tmp_path, received=received)
+    result, figures = run_post("loopback", tmp_path)
+    assert result.returncode == 0
+    assert (figures["errors"], figures["bits"], figures["lag"]) == (3, 127, 2)
+
+
+def test_loopback_missing_raw(tmp_path):
+    loopback_run(tmp_path)
+    (tmp_path / "loopback.raw").unlink()
+    assert_unreadable("loopback", tmp_path, "no such file")
+
+
+def test_loopback_truncated(tmp_path):
+    loopback_run(tmp_path)
+    raw = tmp_path / "loopback.raw"
+    data = raw.read_bytes()
+    raw.write_bytes(data[: len(data) - 5 * 8 * 100])
+    assert_unreadable("loopback", tmp_path, "truncated")
+
+
+def test_loopback_missing_vector(tmp_path):
+    loopback_run(tmp_path, names=["time", "v(inp)", "v(rclk)", "v(dout)"])
+    assert_unreadable("loopback", tmp_path, "v(inn)")
+
+
+def test_loopback_plan_without_a_key(tmp_path):
+    loopback_run(tmp_path)
+    plan = (tmp_path / "plan.txt").read_text()
+    (tmp_path / "plan.txt").write_text(re.sub(r"lag_max = \S+\n", "", plan))
+    assert_unreadable("loopback", tmp_path, "no lag_max")
