@@ -8,7 +8,7 @@ onda-rail transmitter common-mode loop bench
 * supplies, bias and reference
 vdd vdd 0 {vdd}
 xbias vdd ibias bias_source
-vref vcmref 0 dc 0.2 ac 1
+vref vcmref 0 0.2
 vlo lo 0 {lo*vdd}
 
 * gate drives from the bench, a high
@@ -21,15 +21,32 @@ xlegp outp termp tx_leg
 xlegn outn termn tx_leg
 rterm termp termn 100
 
+* test currents into the two ends of the loop, one at a time
+imid 0 xdrv.mid dc 0 ac 1
+igate 0 xdrv.vg dc 0 ac 0
+
 .control
 set num_threads=1
 
-* the replica midpoint follows vcmref by h = t / (1 + t), where t is the return
-* ratio, as long as the amplifier's two inputs have equal and opposite gain
-save xdrv.mid
+* the loop runs from the replica midpoint through the amplifier to the bottom gates
+* and back through the replica. The two-node impedance matrix gives its admittance
+* matrix y, and the return ratio is t = -y12 y21 / (y11 y22), with every other node
+* left as it is.
+save xdrv.mid xdrv.vg
 ac dec 20 1 1g
-let h = v(xdrv.mid)
-let t = h / (1 - h)
+let z11 = v(xdrv.mid)
+let z21 = v(xdrv.vg)
+alter imid acmag = 0
+alter igate acmag = 1
+ac dec 20 1 1g
+let z12 = v(xdrv.mid)
+let z22 = v(xdrv.vg)
+let det = ac1.z11 * z22 - z12 * ac1.z21
+let y11 = z22 / det
+let y12 = -z12 / det
+let y21 = -ac1.z21 / det
+let y22 = ac1.z11 / det
+let t = -y12 * y21 / (y11 * y22)
 let mag = abs(t)
 let deg = 180 / pi * cph(t)
 let count = length(mag)

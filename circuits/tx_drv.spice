@@ -14,7 +14,7 @@ xmb2 vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 mult=2 ad=0.58 a
 
 * pmos reference, wide-swing cascode
 xmrm nrm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one source finger
-xmrc vbp vcp nrm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one cascode finger
+xmrc vbp vcp nrm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two fingers at half density make up for the low drain voltage of this cascode, so the source fingers copy the reference within 2%
 xmbc vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves 0.3 to 0.4 V across the source fingers at every corner
 
 * cascode gates of the fingers that lo turns off
@@ -37,8 +37,8 @@ xmun top ab outn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=
 xmdp outp ab bot vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ as xmup
 
 * bottom device, in triode as a resistor that the loop sets
-xmba bot vg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.5 nf=1 m=40 mult=40 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ alone with lo, long enough to stay in triode at 0.17 V
-xmbb bot vgx vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=1 m=40 mult=40 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ off with lo; 96 um holds vg under 1.1 V at ss_hot
+xmba bot vg vss vss sky130_fd_pr__nfet_01v8_lvt w=1.28 l=1 nf=1 m=40 mult=40 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ alone with lo, l = 1 um keeps it in triode at 0.17 V; 1.3 um2 a finger for matching
+xmbb bot vgx vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.45 nf=1 m=40 mult=40 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ off with lo; 192 um at l = 0.45 um holds vg near 1.03 V at ss_hot and gives the replica finger 2.2 um2
 
 * bottom gates of the fingers that lo turns off
 xmgn vgx lob vg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold and wide: in series with the gates of xmbb and xmrbb inside the loop
@@ -54,25 +54,25 @@ xmru rtop vdd rhi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.43
 xrrh rhi mid vss sky130_fd_pr__res_high_po_1p41 l=7.56 $ 2 kohm, head included
 xrrl mid rlo vss sky130_fd_pr__res_high_po_1p41 l=7.56 $ as xrrh
 xmrd rlo vdd rbot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1/40 of a switch
-xmrba rbot vg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.5 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ one finger of xmba
-xmrbb rbot vgx vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one finger of xmbb
+xmrba rbot vg vss vss sky130_fd_pr__nfet_01v8_lvt w=1.28 l=1 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ one finger of xmba
+xmrbb rbot vgx vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.45 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ one finger of xmbb
 
 * error amplifier, folded cascode
 xmat tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a source finger, 8 to 9 uA under the 10 uA folding sinks at every corner
-xmap fp mid tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold and own well at the tail for headroom at 0.2 V; 8 um2 for offset
-xmam fm vcmref tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmap
+xmap fp mid tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold and own well at the tail for headroom at 0.2 V; 32 um2 against the kit's large pmos threshold mismatch
+xmam fm vcmref tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap
 xmsp fp ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 10 uA, 4 squares as xmb0
 xmsm fm ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as xmsp
-xmkp nl vcn fp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the folding nodes about 0.25 V above vss
+xmkp nl vcn fp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the folding nodes 0.3 to 0.4 V above vss
 xmkm vg vcn fm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmkp
-xmlp nl nl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ l = 4 um for output resistance; vg reaches 1.2 V at 1.62 V
-xmlm vg nl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmlp
+xmlp nl nl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2: keeps the mirror pole, which only the midpoint path sees, well above the crossover, and vg in range at ss_hot
+xmlm vg nl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmlp
 
 * cascode gate bias
 xmnb vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3 uA into xmnd
-xmnd vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode: vcn about 0.93 V, 0.25 V of headroom for the folding sinks
+xmnd vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode: vcn near 1.1 V, 0.3 to 0.4 V across the folding sinks
 
 * compensation
-xcc vg vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, most of the dominant pole at vg
+xcc vg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF with the bottom gates sets the dominant pole at vg
 
 .ends tx_drv
