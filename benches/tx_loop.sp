@@ -22,24 +22,24 @@ xlegn outn termn tx_leg
 rterm termp termn 100
 
 * test currents into the two ends of the loop, one at a time
-imid 0 xdrv.mid dc 0 ac 1
+isense 0 xdrv.sense dc 0 ac 1
 igate 0 xdrv.vg dc 0 ac 0
 
 .control
 set num_threads=1
 
-* the loop runs from the replica midpoint through the amplifier to the bottom gates
+* the loop runs from the amplifier input through the amplifier to the bottom gates
 * and back through the replica. The two-node impedance matrix gives its admittance
 * matrix y, and the return ratio is t = -y12 y21 / (y11 y22), with every other node
 * left as it is.
-save xdrv.mid xdrv.vg
+save xdrv.sense xdrv.vg
 ac dec 20 1 1g
-let z11 = v(xdrv.mid)
+let z11 = v(xdrv.sense)
 let z21 = v(xdrv.vg)
-alter imid acmag = 0
+alter isense acmag = 0
 alter igate acmag = 1
 ac dec 20 1 1g
-let z12 = v(xdrv.mid)
+let z12 = v(xdrv.sense)
 let z22 = v(xdrv.vg)
 let det = ac1.z11 * z22 - z12 * ac1.z21
 let y11 = z22 / det
