@@ -111,24 +111,25 @@ def test_tx_prbs7_include_text():
 
 def test_tx_startup_include_text():
     text = stimulus.tx_startup_include()
-    assert stimulus.LEAD_BITS == 480
-    assert text.splitlines()[0] == ".param lead_bits=480"
+    lead = stimulus.LEAD_BITS
+    assert text.splitlines()[0] == f".param lead_bits={lead}"
     points = pwl_lines(text, "vdata")
     assert {value for _, value in points} == {"0", "1"}
     tb = 2.5e-9
-    times = point_times(points, 480 * tb, tb, 100e-12)
+    times = point_times(points, lead * tb, tb, 100e-12)
     assert times[0] == 0.0
     assert np.all(np.diff(times) > 0)
-    assert times[-1] < (480 + 143) * tb
+    assert times[-1] < (lead + 143) * tb
 
 
 def test_tx_startup_bits():
     bits = stimulus.tx_startup_bits()
+    lead = stimulus.LEAD_BITS
     cycle = prbs(7, 127)
-    assert len(bits) == 480 + 143
-    assert np.array_equal(bits[480:], prbs(7, 143))
-    assert bits[479] == cycle[126]
-    assert np.array_equal(bits[:480], np.tile(cycle, 4)[-480:])
+    assert len(bits) == lead + 143
+    assert np.array_equal(bits[lead:], prbs(7, 143))
+    assert bits[lead - 1] == cycle[126]
+    assert np.array_equal(bits[:lead], np.tile(cycle, lead // 127 + 1)[-lead:])
     assert list(stimulus.tx_startup_bits(5)[:6]) == list(cycle[122:]) + [cycle[0]]
 
 
@@ -160,15 +161,16 @@ def test_tx_startup_include_in_ngspice(tmp_path, ngspice):
     ngspice("tx_startup_source.sp", tmp_path)
 
     tb, te = 2.5e-9, 100e-12
-    t0 = 480 * tb
-    time, vectors = read_raw(tmp_path / "tx_startup_source.raw", 1560e-9)
+    lead = stimulus.LEAD_BITS
+    t0 = lead * tb
+    time, vectors = read_raw(tmp_path / "tx_startup_source.raw", (lead + 144) * tb)
     data = vectors["v(ndata)"]
-    levels = bit_levels(time, data, t0, tb, -480, 480 + 143)
+    levels = bit_levels(time, data, t0, tb, -lead, lead + 143)
     assert np.allclose(levels[levels > 0.5], 1.0)
     assert np.allclose(levels[levels < 0.5], 0.0)
     received = (levels > 0.5).astype(int)
-    assert np.array_equal(received[480:], prbs(7, 143))
-    assert received[479] == prbs(7, 127)[126]
+    assert np.array_equal(received[lead:], prbs(7, 143))
+    assert received[lead - 1] == prbs(7, 127)[126]
     assert np.array_equal(received, stimulus.tx_startup_bits())
 
     # bit 0 is low after a high bit 126, so the edge into it starts at t0

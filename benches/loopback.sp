@@ -1,0 +1,61 @@
+onda-rail loopback bench
+
+.include $ROOT/circuits/tx_lane.spice
+.include $ROOT/circuits/rx_lane.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/build/stim/tx_prbs7.inc
+
+.param rate=400e6 lo=1
+.param tb={1/rate} t0=5n te=100p
+.param bits=143 preamble=16 lag_min=0 lag_max=4
+.param tstop={t0+(bits+lag_max+1)*tb}
+
+* the transmitter's clock rises 0.4 bit after the data edge, so that no clock edge falls on a
+* data breakpoint (coincident breakpoints stopped a run with a timestep too small); the lane's
+* flip-flop takes the same bench clock delayed by rdelay, one value for each rate, chosen at tt
+* and kept at every corner
+.param rdelay={rate > 500e6 ? 1.0n : 1.0n}
+
+.csparam supply={vdd} rate={rate} t0={t0} te={te} tstop={tstop}
+.csparam bits={bits} preamble={preamble} lag_min={lag_min} lag_max={lag_max}
+
+* supplies, bias and reference
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+xtxbias vdd txbias bias_source
+xrxbias vdd rxbias bias_source
+vcmref vcmref 0 0.2
+vlo lo 0 {lo*vdd}
+
+* transmitter
+xdata ndata din vbench data_path
+xtxclock tclk vbench clock_path period={tb} delay={t0+0.4*tb}
+xtx din tclk lo txbias vcmref outp outn vdd 0 tx_lane
+
+* channel, then the lane, whose termination is the only one
+xlegp outp inp loop_leg
+xlegn outn inn loop_leg
+xrxclock rclk vbench clock_path period={tb} delay={t0+0.4*tb+rdelay}
+xlane inp inn rxbias rclk rxo dout vdd 0 rx_lane
+xload dout vbench dout_load
+
+.control
+set num_threads=1
+
+echo "vdd = $&supply" > plan.txt
+echo "tstop = $&tstop" >> plan.txt
+echo "rate = $&rate" >> plan.txt
+echo "t0 = $&t0" >> plan.txt
+echo "te = $&te" >> plan.txt
+echo "bits = $&bits" >> plan.txt
+echo "preamble = $&preamble" >> plan.txt
+echo "order = 7" >> plan.txt
+echo "lag_min = $&lag_min" >> plan.txt
+echo "lag_max = $&lag_max" >> plan.txt
+
+save inp inn rclk dout
+tran 10p $&tstop
+write loopback.raw v(inp) v(inn) v(rclk) v(dout)
+.endc
+
+.end
