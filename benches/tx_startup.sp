@@ -12,7 +12,9 @@ onda-rail transmitter start-up bench
 .param t0={lead_bits*tb}
 .param bits=143 preamble=16 lag_min=0 lag_max=4
 .param tstop={t0+(bits+lag_max+1)*tb}
-.param rdelay=1.0n
+
+* clocks as in the loopback bench at 400 Mb/s
+.param rdelay=0.36n
 
 .csparam supply={vdd} rate={rate} t0={t0} te={te} tstop={tstop} ramp={ramp}
 .csparam bits={bits} preamble={preamble} lag_min={lag_min} lag_max={lag_max}
