@@ -45,8 +45,9 @@ cpad rx 0 0.5p
 .model board ltra r=0 g=0 l=375n c=150p len=0.04
 .ends loop_leg
 
-* transmitter data through a kit buffer on the bench supply, from a 0 to 1 stimulus
+* transmitter data through 50 ohm and a kit buffer on the bench supply, from a 0 to 1 stimulus
 .subckt data_path ndata din vbench
-bdata raw 0 v = v(vbench) * v(ndata)
+bdata source 0 v = v(vbench) * v(ndata)
+rsource source raw 50
 xbuffer raw 0 0 vbench vbench din sky130_fd_sc_hd__clkbuf_1
 .ends data_path

@@ -19,11 +19,13 @@ onda-rail transmitter start-up bench
 .csparam supply={vdd} rate={rate} t0={t0} te={te} tstop={tstop} ramp={ramp}
 .csparam bits={bits} preamble={preamble} lag_min={lag_min} lag_max={lag_max}
 
-* both lanes on one supply that ramps from 0 V; the bias currents follow it, the reference does not
+* both lanes on one supply that ramps from 0 V; the bias currents ramp with it, the reference does not.
+* bias currents written as min(1, v(vdd)/vdd) stopped runs at ss_cold and sf_cold with a timestep
+* too small after the ramp, where the kink sits at the supply's own value
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vbench vbench 0 {vdd}
-btxbias vdd txbias i = 10u * min(1, v(vdd) / {vdd})
-brxbias vdd rxbias i = 10u * min(1, v(vdd) / {vdd})
+itxbias vdd txbias pwl(0 0 {ramp} 10u)
+irxbias vdd rxbias pwl(0 0 {ramp} 10u)
 vcmref vcmref 0 0.2
 vlo lo 0 pwl(0 0 {ramp} {lo*vdd})
 
@@ -55,13 +57,11 @@ echo "lag_max = $&lag_max" >> plan.txt
 echo "ramp = $&ramp" >> plan.txt
 echo "vcmref = 0.2" >> plan.txt
 
-save outp outn rclk dout
-* the step limit is 50 ps, against 10 ps in the other transients. ngspice's least step is 1e-11 of
-* that limit, and with 20 ps it fell under the resolution of the time axis past 1 us (2e-22 s), so
-* the run stopped at a clock edge with a timestep too small. In an extracted loopback run 50 ps moved
-* dout by at most 17 ps, and it cuts the cost of this long record by more than half.
+save outp outn inp inn rclk dout
+* a 50 ps step limit, against 10 ps in the other transients, cuts the cost of this long record by
+* more than half; in an extracted loopback run it moved dout by at most 17 ps
 tran 10p $&tstop 0 50p
-write tx_startup.raw v(outp) v(outn) v(rclk) v(dout)
+write tx_startup.raw v(outp) v(outn) v(inp) v(inn) v(rclk) v(dout)
 .endc
 
 .end

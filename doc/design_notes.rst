@@ -277,3 +277,136 @@ tail over between about 0.85 V and 1.15 V, and the nmos pair alone gives 1.23 mS
 up. At sf_cold the handover lies between about 0.45 V and 0.8 V. The switch keeps the tail current constant, not the transconductance: the nmos pair has about 1.5 times
 the pmos pair's gm at the same tail current, so the total varies by 36% to 49% over the corners (one
 ``signoff sim`` run of the gm bench at each corner). The delay spread rows are met with that variation, so it was left as built.
+
+Transmitter driver
+------------------
+
+tx_drv was sized with ``signoff sim`` runs of ``benches/tx_dc.sp`` and ``benches/tx_loop.sp`` on the
+schematic at the five corners in both modes, and a scratch supply-ramp deck. The failures met on the way:
+
+- **Source starved at 1.62 V.** Regular-threshold pfet_01v8 source fingers at l = 0.5 um have a threshold
+  of 0.94 to 1.08 V, so the cascode gate fell to 0.05 V at ss_cold and the swing was 192 mV. The source
+  and cascode fingers are low-threshold devices.
+- **Main device and replica apart at the corners.** The kit shifts a device's corner threshold by its
+  instance width, so a main device written as one wide instance and its one-finger replica drifted apart:
+  the bottom nodes sat at 0.21 V and 0.17 V and the common mode reached 243 mV at sf_cold with ``lo``
+  high, and the replica source was 3.8% off. Every matched device is now a one-finger instance repeated
+  with ``m``, with the kit's ``mult`` equal to ``m`` so that its mismatch scales as it should.
+- **Bottom device saturated with ``lo`` high (T3).** With a quarter of the bottom device at l = 0.15 um
+  kept on in ``lo`` mode, it saturated at ff_cold (bottom node 0.357 V against 0.176 V, common mode
+  386 mV). The part kept on is long (part A, l = 1.7 um as built) and stays in triode at 0.5 mA.
+- **Second pole from a weak gate switch.** A 1 um regular-threshold transmission gate in series with the
+  gates of part B left 31 degrees at ss_cold. It is a wider low-threshold gate.
+- **Amplifier out of range or too slow.** A five-transistor amplifier could not reach the bottom gate
+  voltage, so the amplifier is a folded cascode. Regular-threshold loads collapsed when cold (mirror node
+  0.15 V), w16/l8 loads lowered the mirror pole to 53 degrees at ff_cold, and w4/l4 loads ran into
+  triode at ss_hot with 8.9 dB of loop gain.
+- **Reference cascode in triode.** The swing came out 2.8% to 9% high, and a diode cascode bias gave
+  216 mV and 57.4 mV at fs, 85 C. A resistor cascode bias and a two-finger reference cascode bring it
+  to -4% to +0.5%.
+- **Leak through the off fingers** at fs, 85 C with ``lo`` high: +4.7% of swing while only the cascode
+  gates were switched. The mirror gates of those fingers are switched too.
+- **Common-mode mismatch.** The first cut had a Vcm sigma of 6.6 mV at full swing and 14.9 mV with
+  ``lo`` high (30 samples at tt), so the worst corner with 3 sigma left 170 to 230 mV. A sensitivity run
+  (1 mV on each matched group's gate, scaled by the kit's threshold mismatch for its area) put the
+  replica's own source fingers first (4.9 mV and 14.2 mV), then the amplifier loads and pair and the
+  replica's bottom finger. The source fingers became w3.5/l1.75 (w/l 2, lower gm/Id), the replica keeps
+  all four source fingers on in ``lo`` mode (1/10 of the bridge instead of 1/40, 37.5 uA more current in
+  that mode), the amplifier pair became w60/l2 and its loads w5/l5. The estimate fell to 3.0 mV and
+  3.5 mV and 200 samples gave 2.5 mV and 2.9 mV.
+- **Loop measured through ``vcmref``.** Taking the return ratio as H / (1 - H) from the closed-loop
+  response to ``vcmref`` read 12 to 20 degrees more than a break of the loop in ``lo`` mode (ff_cold
+  77.7 against 57.4 degrees), because only the midpoint's path through the amplifier passes the mirror
+  pole. ``tx_loop`` now injects test currents at the amplifier input and at the bottom gate and takes the
+  return ratio from the two-node admittance matrix. It agreed with a current break at the amplifier
+  output within 0.4 degrees at tt, ff_cold, ss_cold and ss_hot in both modes.
+- **Start-up with ``lo`` high.** With the gate line of part B (about 6 pF) charged through minimum
+  switches, the common mode took 2.38 us to settle at fs, -20 C. A w4 low-threshold nfet in that path
+  brought it to 0.96 us; a low-threshold pfet beside it leaked into ``vbp`` and gave 44.1 mV of swing at
+  fs, 85 C, so the pfet is regular-threshold.
+
+The ``tx_amp_inputs_swapped`` fault (the amplifier's inputs exchanged) was rehearsed on a copy at tt
+before it was committed. ``tx_loop`` printed a phase margin of -180 degrees in both modes (return ratio
+-106 dB at 1 Hz, negative). ``tx_dc`` found the loop latched with the bottom device off: a common mode of
+1429 mV and no swing. With the operating point forced to the reference by ``.nodeset`` in a scratch
+deck, the return ratio at 1 Hz was -59 and the margin still printed -180.
+
+Transmitter pre-driver and the gate-drive crossing
+--------------------------------------------------
+
+tx_pre was sized with ``signoff sim`` runs of ``benches/tx_tran.sp`` (PRBS7 at 400 Mb/s into the pad legs
+and 100 ohm) on the schematic, first against a stand-in bridge and then against tx_drv.
+
+The crossing level that the plan proposed for T1, where each lower switch carries I/2 at the bottom
+node's level, is the wrong target. A single 60 um switch with its drain and source held at the bridge's
+resting levels carries I/2 as a lower switch at a gate voltage near 0.93 V, and as an upper switch at
+1.06 to 1.13 V. Below the upper switches' level the source node loses its path, flies up and dumps its
+charge into the outputs as a spike. The common mode holds best with the crossing at 1.1 to 1.3 V, just
+above that level. The ripple of ``tx_tran`` at tt, ss_cold, sf_cold, ss_hot and ff_cold for four output
+stages:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output stage
+     - Crossing (V)
+     - Ripple at the five corners (mV)
+   * - plain inverter, 24/3.5 um (simply high)
+     - 1.23 to 1.58
+     - 65, 33, 54, 66, 64
+   * - plain inverter, 24/12 um (each lower switch at I/2)
+     - 0.78 to 1.11
+     - 76, 104, 62, 105, 61
+   * - plain inverter, 20/5 um, tuned at tt
+     - 1.06 to 1.40
+     - 32, 55, 30, 31, 39
+   * - as built, part of the pull-down through a follower
+     - 1.09 to 1.33
+     - 31, 27, 35, 34, 32
+
+Other failures met:
+
+- **Skew between the two paths.** The path to ``a`` has one more inverter than the path to ``ab``, and
+  without cross-coupling the crossing differed by 0.18 V between rising and falling data at tt (1.15 V
+  against 1.33 V, 51 mV of ripple). Weak cross-coupled inverter pairs join the paths after the first and
+  the second stage.
+- **Crossing proportional to the supply.** A plain ratioed output stage crosses at a fixed share of vdd
+  (0.64 to 0.70). Tuned at tt it gave 55 mV at ss_cold. Part of each pull-down (6 of 11 um) is driven
+  through a low-threshold follower with its gate at vdd, which turns on later at a low supply.
+- **Remedies dropped.** Long-channel pull-downs (l = 0.35 and 0.5 um) did not change how the crossing
+  moves with vdd. A pull-down gated by the other drive (make before break) held all four switches on and
+  gave 79 to 128 mV. A two-diode clamp on the falling drive sat near 1.5 V through body effect and gave
+  104 to 127 mV at tt. Driving the whole pull-down through the follower pushed the crossing to 1.57 V at
+  ss_cold with 0.6 to 1.5 ns edges. A stronger second stage (4/1.5 um) lowered the crossing by 0.1 V and
+  gave 64 mV at ss_cold.
+
+The remaining dip of about 27 mV comes from the driver: the falling output undershoots through its lower
+switch while the rising one is limited to the source current. The pre-driver and flip-flop draw 96 uA at
+tt at 400 Mb/s against the 150 uA budgeted.
+
+Loopback and start-up benches
+-----------------------------
+
+The first extracted loopback run (``benches/loopback.sp`` at ss_cold with ``lo`` high, rx_input and
+rx_sum extracted, a first cut of the transmitter, run alone with ``ngspice -b``) took 177 s of one core,
+over three times the 47 s of the lane's own PRBS7 transient. The 0.3 ns board line, written as a lossless
+``tline``, held the time step down (112,000 time points against 41,000 with the line shorted, which took
+81 s). An ``ltra`` line with no loss gave the lane's pins within 1 mV of the ``tline`` run in 86 s, so
+the fixture's loopback leg uses it. A 20 ps step limit took 53 s and moved the pin crossings by up to
+5 ps; 40 ps took 34 s and moved them by 12 ps; 50 ps moved dout by 17 ps. Only the long start-up record
+runs with a 50 ps limit.
+
+The first start-up runs stopped with a timestep too small shortly after the supply ramp ended, at ss_cold
+and sf_cold, with ngspice naming the data source's branch. Coincident breakpoints were suspected first: the
+transmitter's clock fell exactly on a data edge, so its phase moved to 0.4 bit after the data edge, and
+the failures went on at other clock edges. Moving the data source behind 50 ohm did not help either. The
+bias currents, written as 10 uA times min(1, v(vdd)/vdd), had a kink at the supply's own value once the
+ramp was over; written as current ramps with the supply, every corner ran through.
+
+The start-up allowance was first 200 ns after the ramp. The common mode settled within 10 mV 245 ns after
+the ramp at ss_cold in a run with a first cut of the pre-driver, so the allowance is 400 ns
+(``LEAD_BITS`` in the stimulus).
+
+The lane's clock in the loopback benches is the transmitter's bench clock delayed by a fixed time. At tt,
+``rxo`` changed 1.58 to 1.63 ns after the transmitter's clock edge at 400 Mb/s and 1.56 to 1.66 ns at
+600 Mb/s, so the delay is 0.36 ns and 0.78 ns, about half a bit from those edges.

@@ -14,6 +14,11 @@ After release 1 the plan for the drawn core and the model was reviewed by one re
 specification, the plan, the tool notes, the locked limits and the built project, and who extracted single
 kit devices with Magic (findings R11 to R14).
 
+After release 3 the plan for the loopback transmitter and for drawing every leaf was reviewed by one
+reviewer who had the specification, the plan, the tool notes, the reference paper and the built lane, and
+who worked by hand calculation and one single-device operating point of the kit's nfet_01v8 (findings T1 to
+T6). T6 belongs to the drawing of every leaf, which is not built yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 10 30 20
@@ -183,3 +188,59 @@ kit devices with Magic (findings R11 to R14).
      - Two-finger units (six each, ABBAAB over BAABBA), so every row ends on ``csp``, and every dummy has
        its drain, gate and source on one net.
      - LVS of rx_input; the first LVS of the drawn block is in the design notes
+   * - T1
+     - Crossing the two gate drives high makes a common-mode dip. The bottom device is a triode resistor,
+       so while all four switches conduct the load is bypassed and both outputs fall towards
+       V(bottom) + I/2 R(lower switch), near 0.11 V, and a 50 ps overlap dips the common mode by 60 to
+       90 mV against the 50 mV ripple row.
+     - serious
+     - tx_pre turns each gate drive's pull-down on later than the other drive's pull-up, so that the
+       drives cross at 1.09 to 1.33 V over the five corners, just above the level at which each upper
+       switch carries I/2. Part of each pull-down is driven through a low-threshold follower, so the
+       crossing follows the nfet threshold and the supply. The level that the plan proposed (each lower
+       switch at I/2, near 0.93 V) gave 61 to 105 mV of ripple, and a simply high crossing 33 to 66 mV.
+     - ``tx_ripple`` row at every corner; ``tx_cm_dip`` and ``tx_cm_spike`` recorded at every corner;
+       the crossing study in the design notes
+   * - T2
+     - An operating point cannot catch exchanged error amplifier inputs, because the DC equations keep a
+       root at the reference under positive feedback; an operating point through the kit flip-flop leaves
+       its latches metastable.
+     - serious
+     - The ``tx_amp_inputs_swapped`` fault is aimed at ``tx_loop``, whose bench prints a failing phase
+       margin unless the return ratio at 1 Hz is real, positive and above 1. ``tx_dc`` drives ``a`` and
+       ``ab`` from the bench.
+     - the ``tx_amp_inputs_swapped`` fault; ``tx_loop`` row in both modes; the rehearsal in the design
+       notes
+   * - T3
+     - In ``lo`` mode a bottom device sized for 2 mA leaves triode at ff_cold, the plant gain rises about
+       20 times and a loop compensated for the full swing keeps about 5 degrees.
+     - moderate
+     - The bottom device is split into a long part A that stays in triode at 0.5 mA and a part B that
+       ``lo`` turns off, with the replica split alike. The loop keeps 60 to 79 degrees in ``lo`` mode on
+       the schematic at the five corners.
+     - ``tx_loop`` row at every corner in both modes
+   * - T4
+     - The transmitter had no share of CI's time. An extracted lane costs 47 s of CPU per 0.37 us, so
+       start-up records at five corners and the loopback runs would add about an hour.
+     - moderate
+     - 190 CPU minutes for the whole of ``.ci/run``. One extracted loopback run was timed before the
+       benches were fixed, and the board line became a lossless ltra line, which halved it. The start-up
+       record holds only the ramp, 400 ns of settling and 143 bits, runs with a 50 ps step limit, and
+       gives the full-swing loopback row; the loopback bench runs only the ``lo`` mode and the 600 Mb/s
+       stretch.
+     - CPU time of one extracted loopback run and of the whole of ``.ci/run``, recorded in the README
+   * - T5
+     - The power row had 1% to 3% of margin, because the pre-driver's switch gate load costs 110 to
+       150 uA at 400 Mb/s.
+     - minor
+     - The pre-driver is budgeted at 150 uA from the switch gate load (96 uA with the flip-flop as built),
+       the replica at 1/40, the power row at 4.4 mW with a goal of 4.0 mW.
+     - ``tx_power`` row at tt
+   * - T6
+     - A drawn rx_term extracts as the ``res_high_po_5p73`` model with about 68 ohm of end resistance, so
+       LVS fails against the generic model and the termination spans about 78 to 117 ohm.
+     - minor
+     - Not built yet: rx_term is still drawn by no script. When it is, its schematic names the 5p73
+       model with the length that keeps 100 ohm at tt.
+     - open in ``signoff/pending`` under ``extracted``; LVS of rx_term and the ``swing`` row once it is
+       drawn

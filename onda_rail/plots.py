@@ -15,7 +15,7 @@ from onda_rail.post import PlanError, measure_steps, read_plan
 from onda_rail.rawfile import RawFileError, read_raw, require
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("cm_sweep", "delay", "prbs7", "offset", "gm")
+BENCHES = ("cm_sweep", "delay", "prbs7", "offset", "gm", "tx_tran", "tx_startup")
 CORNER_ORDER = ("tt", "ss_cold", "sf_cold", "ss_hot", "ff_cold")
 GM_CORNERS = ("tt", "sf_cold")
 TYPICAL_COMMON_MODE = 0.2
@@ -232,6 +232,34 @@ def plot_eye(run, folder, plan, reason, path):
     finish(figure, axes, f"{run.caption}; prbs7 bench, {folder.name}, {len(traces)} windows", path)
 
 
+# transmitter eyes
+
+def plot_differential_eye(run, bench, corner, positive, negative, title, path):
+    """Eye of v(positive) - v(negative) over the bench's judged bits at one corner, two bits wide."""
+    runs = bench_runs(run, bench)
+    if corner not in runs:
+        raise PlotError(f"{run.folder / 'spec' / bench}: no run at {corner}")
+    folder = runs[corner]
+    plan = read_plan(str(needed(folder / "plan.txt")), bench)
+    time, vectors = read_raw(str(needed(folder / f"{bench}.raw")), plan["tstop"])
+    plus, minus = require(vectors, f"v({positive})", f"v({negative})")
+    period = 1.0 / plan["rate"]
+    start = plan["t0"] + plan["preamble"] * period
+    traces = fold(time, (plus - minus) * 1e3, plan["t0"], 2 * period, start, time[-1])
+    if not traces:
+        raise PlotError(f"{folder / (bench + '.raw')}: record too short to fold")
+
+    figure, axes = new_figure()
+    for when, values in traces:
+        axes.plot(when * 1e9, values, color="C0", linewidth=0.6, alpha=0.35)
+    axes.axhline(0, color="gray", linewidth=0.5)
+    axes.set_xlim(0, 2 * period * 1e9)
+    axes.set_xlabel("time from the data source's bit boundary, two bits (ns)")
+    axes.set_ylabel(f"v({positive}) - v({negative}) (mV)")
+    axes.set_title(f"{title}, PRBS7 at {plan['rate'] / 1e6:.0f} Mb/s, {corner}")
+    finish(figure, axes, f"{run.caption}; {bench} bench, {folder.name}, {len(traces)} windows", path)
+
+
 # offset histogram
 
 def offset_samples(run):
@@ -404,6 +432,14 @@ def main(argv=None):
 
         if not absent(run, "gm", skip):
             plot_gm(run, gm_runs(run), out / "gm_vs_cm.png")
+
+        if not absent(run, "tx_tran", skip):
+            plot_differential_eye(run, "tx_tran", "tt", "termp", "termn",
+                                  "Transmitter output across 100 ohm after the pad legs", out / "tx_eye.png")
+        if not absent(run, "tx_startup", skip):
+            plot_differential_eye(run, "tx_startup", "tt", "inp", "inn",
+                                  "Loopback at the lane's pins once settled after the supply ramp",
+                                  out / "loopback_eye.png")
     except (PlotError, PlanError, RawFileError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 2

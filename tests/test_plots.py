@@ -7,7 +7,7 @@ import pytest
 
 from onda_rail import plots
 from onda_rail.rawfile import read_raw
-from synthetic import write_raw
+from synthetic import T0, TB, TE, VDD, tx_record, write_plan, write_raw
 
 CASES = Path(__file__).parent / "cases"
 
@@ -102,7 +102,7 @@ def test_gm_vectors_missing_a_pair_fail(tmp_path):
 def test_absent_gm_runs_fail_unless_named(tmp_path, capsys):
     folder = run_folder(tmp_path / "run")
     others = ["--skip-absent", "cm_sweep", "--skip-absent", "delay", "--skip-absent", "prbs7",
-              "--skip-absent", "offset"]
+              "--skip-absent", "offset", "--skip-absent", "tx_tran", "--skip-absent", "tx_startup"]
     assert plots.main([str(folder), "--out", str(tmp_path), *others]) == 2
     assert "no runs of the gm bench" in capsys.readouterr().err
     assert plots.main([str(folder), "--out", str(tmp_path), *others, "--skip-absent", "gm"]) == 0
@@ -112,9 +112,35 @@ def test_absent_gm_runs_fail_unless_named(tmp_path, capsys):
 def test_gm_plot_from_ngspice(tmp_path, gm_raw, capsys):
     folder = run_folder(tmp_path / "run", gm_raw)
     others = ["--skip-absent", "cm_sweep", "--skip-absent", "delay", "--skip-absent", "prbs7",
-              "--skip-absent", "offset"]
+              "--skip-absent", "offset", "--skip-absent", "tx_tran", "--skip-absent", "tx_startup"]
     assert plots.main([str(folder), "--out", str(tmp_path), *others]) == 0
     assert (tmp_path / "gm_vs_cm.png").stat().st_size > 0
     shutil.rmtree(folder / "spec" / "gm" / "sf_cold")
     assert plots.main([str(folder), "--out", str(tmp_path), *others, "--skip-absent", "gm"]) == 2
     assert "no run at sf_cold" in capsys.readouterr().err
+
+
+def tx_tran_folder(path):
+    folder = path / "spec" / "tx_tran" / "tt"
+    folder.mkdir(parents=True)
+    record = tx_record(150e-12, 150e-12)
+    names = ["time", "v(outp)", "v(outn)", "v(termp)", "v(termn)"]
+    write_raw(folder / "tx_tran.raw", names, [record[name] for name in names])
+    write_plan(folder / "plan.txt", {
+        "vdd": VDD, "tstop": float(record["time"][-1]), "rate": 1 / TB, "t0": T0, "te": TE,
+        "bits": 143, "preamble": 16,
+    })
+    return folder
+
+
+def test_transmitter_eye(tmp_path):
+    folder = run_folder(tmp_path / "run")
+    tx_tran_folder(folder)
+    run = plots.Run(folder, "caption")
+    path = tmp_path / "tx_eye.png"
+    plots.plot_differential_eye(run, "tx_tran", "tt", "termp", "termn", "title", path)
+    assert path.stat().st_size > 0
+    with pytest.raises(plots.PlotError, match="no run at ss_hot"):
+        plots.plot_differential_eye(run, "tx_tran", "ss_hot", "termp", "termn", "title", path)
+    with pytest.raises(Exception, match="v\\(inp\\)"):
+        plots.plot_differential_eye(run, "tx_tran", "tt", "inp", "inn", "title", path)
