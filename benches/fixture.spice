@@ -34,15 +34,30 @@ cpad pin 0 0.5p
 lbond pin far 2n
 .ends tx_leg
 
+* one tenth of the board line, 30 ps of 50 ohm
+.subckt line_section near far
+lline near far 1.5n
+cline far 0 0.6p
+.ends line_section
+
 * loopback leg: transmitter pad and bond wire, 0.3 ns of 50 ohm board line, lane bond wire and pad
-* the line is ltra with no loss, which gave the lane's pins within 1 mV of the lossless tline
-* element in an extracted loopback run at ss_cold, in half the run time
+* the line is ten lc sections, whose 10 GHz cutoff is far above the 100 ps edges. The ltra element
+* stopped loopback runs with a timestep too small and tline took three times as long; the ladder gave
+* the lane's pins within 10 mV of a tline run at ss_cold, and its crossings within 8 ps at 600 Mb/s
 .subckt loop_leg tx rx
-xtx tx near tx_leg
-oline near 0 line 0 board
+xtx tx s0 tx_leg
+xs1 s0 s1 line_section
+xs2 s1 s2 line_section
+xs3 s2 s3 line_section
+xs4 s3 s4 line_section
+xs5 s4 s5 line_section
+xs6 s5 s6 line_section
+xs7 s6 s7 line_section
+xs8 s7 s8 line_section
+xs9 s8 s9 line_section
+xs10 s9 line line_section
 lbond line rx 2n
 cpad rx 0 0.5p
-.model board ltra r=0 g=0 l=375n c=150p len=0.04
 .ends loop_leg
 
 * transmitter data through 50 ohm and a kit buffer on the bench supply, from a 0 to 1 stimulus

@@ -391,17 +391,23 @@ The first extracted loopback run (``benches/loopback.sp`` at ss_cold with ``lo``
 rx_sum extracted, a first cut of the transmitter, run alone with ``ngspice -b``) took 177 s of one core,
 over three times the 47 s of the lane's own PRBS7 transient. The 0.3 ns board line, written as a lossless
 ``tline``, held the time step down (112,000 time points against 41,000 with the line shorted, which took
-81 s). An ``ltra`` line with no loss gave the lane's pins within 1 mV of the ``tline`` run in 86 s, so
-the fixture's loopback leg uses it. A 20 ps step limit took 53 s and moved the pin crossings by up to
-5 ps; 40 ps took 34 s and moved them by 12 ps; 50 ps moved dout by 17 ps. Only the long start-up record
-runs with a 50 ps limit.
+81 s). An ``ltra`` line with no loss gave the lane's pins within 1 mV of the ``tline`` run in 86 s, and
+the benches were first fixed with it.
 
-The first start-up runs stopped with a timestep too small shortly after the supply ramp ended, at ss_cold
-and sf_cold, with ngspice naming the data source's branch. Coincident breakpoints were suspected first: the
-transmitter's clock fell exactly on a data edge, so its phase moved to 0.4 bit after the data edge, and
-the failures went on at other clock edges. Moving the data source behind 50 ohm did not help either. The
-bias currents, written as 10 uA times min(1, v(vdd)/vdd), had a kink at the supply's own value once the
-ramp was over; written as current ramps with the supply, every corner ran through.
+Runs with a line element then stopped now and then with a timestep too small, ngspice naming the data
+source's or a clock source's branch: start-up runs at ss_cold and sf_cold after the supply ramp, and in
+the first clean-clone run of ``.ci/run`` the 600 Mb/s loopback run at tt with ``lo`` low. Three changes
+made on the way did not cure it: the transmitter's clock moved to 0.4 bit after the data edge (it fell on
+a data edge before), the data source behind 50 ohm, and the start-up bench's bias currents written as
+ramps instead of 10 uA times min(1, v(vdd)/vdd); the ramps stay because they have no kink. With the
+same deck and sign-off's ngspice settings, the run with the line shorted went through, as did the
+``tline`` line (177 s) and a ladder of ten LC sections (62 s). The ladder's cutoff is 10.6 GHz, far above
+the 100 ps edges; it gave the lane's pins within 10 mV of the ``tline`` run at ss_cold and 400 Mb/s, and
+its pin crossings within 8 ps at tt and 600 Mb/s. The fixture's loopback leg is that ladder.
+
+The start-up record is 1.77 us long and runs with a 50 ps step limit against 10 ps elsewhere. In the
+extracted loopback run at ss_cold (``ltra`` line), 20 ps moved the pin crossings by up to 5 ps in 53 s of
+CPU, 40 ps moved them by 12 ps in 34 s and 50 ps moved dout by 17 ps in 34 s, against 86 s at 10 ps.
 
 The start-up allowance was first 200 ns after the ramp. The common mode settled within 10 mV 245 ns after
 the ramp at ss_cold in a run with a first cut of the pre-driver, so the allowance is 400 ns
