@@ -1,5 +1,5 @@
-onda-rail SLVS-400 receiver lane
-================================
+onda-rail SLVS-400 receiver lane and loopback transmitter
+========================================================
 
 onda-rail receives SLVS-400 data at 400 Mb/s on SKY130 1.8 V devices, at any input common mode from
 0.1 V to 0.3 V below the supply. A 100 ohm res_high_po termination feeds a complementary input stage.
@@ -9,11 +9,13 @@ one pair's range to the other's. A folded stage adds the four drain currents on 
 closed into a transimpedance stage by a class-AB inverter and a 10 kohm res_high_po feedback resistor.
 An inverter buffer, whose first inverter copies the class-AB inverter, drives a sky130_fd_sc_hd__dfxtp_1
 flip-flop clocked by the system.
+A replica-biased H-bridge transmitter on the same devices loops back into the lane, so that a lane can
+be tested with PRBS data on chip (see Loopback transmitter).
 
 Every figure in this document comes from one run of ``signoff run signoff/onda_rail.toml`` made by
 ``.ci/run`` in a clean clone on 2026-12-24, with rx_input and rx_sum drawn and simulated from their
-extracted netlists (devices and wiring capacitance) and rx_term, rx_buf and the flip-flop simulated as
-schematics. Rows marked "model" come from the lane model fitted in that run, the others from ngspice
+extracted netlists (devices and wiring capacitance) and rx_term, rx_buf, the transmitter's leaves and
+the flip-flops simulated as schematics. Rows marked "model" come from the lane model fitted in that run, the others from ngspice
 transients of the lane. The offset sigma is a mismatch figure of the schematics and layouts as
 simulated, over 30 fixed-seed samples.
 
@@ -341,6 +343,199 @@ whole-lane transient is 1.9%, on the falling 200 mV step (model 688 ps, transist
 offset record the rising edges (542 ps to 558 ps) agree within 0.3% and the falling edges (898 ps to
 956 ps) within 1.4%.
 
+Loopback transmitter
+--------------------
+
+The transmitter is a current-mode SLVS-400 driver. A PMOS source of 160 cascoded fingers feeds 2 mA
+into an H-bridge of four nfet_01v8 switches (w = 60 um, l = 0.15 um), and the 100 ohm termination at
+the far end turns the steered current into the differential swing. With ``lo`` high, 120 of the source
+fingers are turned off and the bridge carries 0.5 mA. The bridge returns to vss through a bottom NMOS in
+triode, whose gate sets the output common mode.
+
+The common mode is held by a replica of one path of the bridge: four source fingers, one upper and one
+lower switch of 1/40 width with their gates at vdd, one finger of each part of the bottom device, and a
+4 kohm res_high_po load in two halves whose midpoint is the replica's common mode. A folded-cascode
+error amplifier with a PMOS input pair compares the midpoint with ``vcmref`` and drives the bottom gates
+of the bridge and of the replica, with its dominant pole at those gates (a 0.8 pF MIM capacitor). The
+bottom device has a long part A, always on, and a part B that ``lo`` turns off in the bridge and the
+replica alike, so the bottom device stays in triode and the loop keeps its margin in both modes. With
+``lo`` high the replica keeps its four source fingers and three more fingers of part A on, and the
+amplifier reads the lowest quarter of the replica's lower half, which gives the same common mode at
+1/10 of the bridge current. A first cut, with a 1/40 replica in both modes and shorter source fingers,
+had 15 mV of common-mode sigma with ``lo`` high.
+
+The pre-driver makes ``a`` and ``ab`` from the flip-flop's output through two matched paths joined by
+weak cross-coupled inverters. Each output's pull-down turns on later than the other output's pull-up,
+so the two drives cross at 1.09 to 1.33 V, where both upper switches still carry the source current and
+the common mode holds through an edge. Part of each pull-down is driven through a low-threshold
+follower, so the crossing follows the nfet threshold and the supply.
+
+::
+
+    din --D dfxtp_1 Q-- q --[tx_pre]-- a, ab --[tx_drv]-- outp, outn
+          clk --> CLK                            ^ ibias, vcmref, lo
+
+.. list-table:: Transmitter pins (tx_lane)
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Function
+   * - din
+     - digital input
+     - data, stored on the rising edge of clk
+   * - clk
+     - digital input
+     - transmit clock
+   * - lo
+     - digital input, static
+     - high for 0.5 mA and 50 mV of swing, low for 2 mA and 200 mV
+   * - ibias
+     - analog input
+     - 10 uA bias current, sourced into the pin from vdd
+   * - vcmref
+     - analog input
+     - output common-mode reference, 0.2 V
+   * - outp, outn
+     - analog outputs
+     - current-mode outputs, outp high when the stored bit is 1
+   * - vdd, vss
+     - supply, ground
+     - 1.62 V to 1.98 V
+
+Operating conditions are the lane's (supply, temperature, bias, clock through a
+sky130_fd_sc_hd__clkbuf_1). The transmitter's own benches load each output with a 0.5 pF pad and a 2 nH
+bond wire and then an ideal 100 ohm termination between the legs. The loopback channel runs each leg
+through a 0.5 pF pad and a 2 nH bond wire, a 50 ohm board line of 0.3 ns (ten LC sections), and the
+lane's own 2 nH bond wire and 0.5 pF pad; the lane's res_high_po termination is the only one. The lane's
+flip-flop takes the transmitter's bench clock delayed by 0.36 ns at 400 Mb/s and 0.78 ns at 600 Mb/s.
+
+.. list-table:: Transmitter characteristics
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - Worst
+     - Where
+   * - Differential output into 100 ohm, ``lo`` low
+     - 180 mV to 220 mV
+     - 197.8 mV
+     - ss_cold
+   * - Differential output into 100 ohm, ``lo`` high
+     - 45 mV to 55 mV
+     - 49.5 mV
+     - ss_hot
+   * - Output common mode into 100 ohm, both data states and modes
+     - 170 mV to 230 mV
+     - 183.2 mV (215.5 mV at the other end)
+     - ss_hot (ss_cold), ``lo`` low
+   * - Output common-mode sigma, 30 fixed-seed samples
+     - none
+     - 1.79 mV with ``lo`` low, 2.71 mV with ``lo`` high
+     - tt
+   * - Phase margin of the common-mode loop
+     - at least 45 degrees
+     - 60.5 degrees
+     - ff_cold, ``lo`` high
+   * - 20% to 80% transition across 100 ohm, PRBS7 at 400 Mb/s
+     - at most 250 ps
+     - 75 ps
+     - ss_hot
+   * - Common-mode ripple peak-to-peak, PRBS7 at 400 Mb/s
+     - at most 50 mV
+     - 34.9 mV
+     - sf_cold
+   * - Common-mode dip and spike
+     - none
+     - 30.5 mV and 7.8 mV
+     - ss_hot and sf_cold
+   * - Supply power, PRBS7 at 400 Mb/s, bias, replica, pre-driver and flip-flop included
+     - at most 4.4 mW (goal 4.0 mW)
+     - 3.94 mW
+     - tt
+   * - Common mode once settled after a 0 to vdd ramp in 1 us
+     - 170 mV to 230 mV
+     - 187.7 mV
+     - ss_hot
+   * - Settling of the common mode to within 10 mV after the ramp
+     - none
+     - 315 ns
+     - ss_hot
+   * - Loopback PRBS7 errors, 400 Mb/s, 127 bits, full swing after the ramp and ``lo`` high
+     - 0
+     - 0
+     - every corner
+   * - Loopback PRBS7 errors at 600 Mb/s, both modes (stretch)
+     - 0
+     - 0
+     - tt
+
+The common mode into the ideal 100 ohm moves with the resistor corner (183 mV with high resistors at
+ss_hot, 212 mV to 216 mV with low ones), because the replica's load is res_high_po and the bench's
+termination is not; into the lane's own res_high_po termination the two track, and the loopback keeps
+199 mV to 202 mV at the lane's pins. There the lane sees 84 mV to 114 mV from high to low with ``lo``
+high, as the termination moves, and 398 mV at full swing (tt, 600 Mb/s).
+
+.. list-table:: Transmitter figures at each corner
+   :header-rows: 1
+
+   * - Corner
+     - Swing, ``lo`` low and high (mV)
+     - Common mode, ``lo`` low and high (mV)
+     - Loop phase margin, ``lo`` low and high (degrees)
+     - Transition (ps)
+     - Ripple (mV)
+     - Settling after the ramp (ns)
+   * - tt
+     - 199.3, 49.9
+     - 200.3, 200.4
+     - 83.1, 71.3
+     - 68
+     - 30.9
+     - 75
+   * - ss_cold
+     - 197.8, 49.5
+     - 215.5, 204.7
+     - 76.0, 63.1
+     - 63
+     - 27.0
+     - 233
+   * - sf_cold
+     - 198.1, 49.6
+     - 201.4, 201.0
+     - 79.5, 63.8
+     - 72
+     - 34.9
+     - 120
+   * - ss_hot
+     - 197.8, 49.5
+     - 183.2, 196.7
+     - 89.7, 79.2
+     - 75
+     - 33.7
+     - 315
+   * - ff_cold
+     - 200.1, 50.0
+     - 212.1, 203.0
+     - 73.2, 60.5
+     - 70
+     - 32.0
+     - 0
+
+Supply current at tt: bridge 1.99 mA, replica 50 uA, error amplifier and bias 52 uA (``ibias``
+included), pre-driver 88 uA and flip-flop 7 uA at 400 Mb/s, 2.19 mA (3.94 mW) in all. With ``lo`` high
+the driver draws 0.60 mA.
+
+Transmitter output across 100 ohm at tt, from the tx_tran bench, and the loopback at the lane's pins at
+tt after the supply ramp, from the tx_startup bench (extracted lane core):
+
+.. image:: tx_eye.png
+
+.. image:: loopback_eye.png
+
+The overshoot at the lane's pins comes from the pad and bond-wire resonance at the lane and from the
+driver, which is a current source and does not terminate the line's reflection.
+
 Layout
 ------
 
@@ -355,4 +550,5 @@ and PMOS groups.
 
 .. image:: rx_sum.png
 
-Both pictures are written by ``make pictures`` from the GDS that ``make layout`` draws.
+Both pictures are written by ``make pictures`` from the GDS that ``make layout`` draws. rx_term, rx_buf,
+tx_pre and tx_drv are not drawn yet.

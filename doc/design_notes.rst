@@ -328,8 +328,9 @@ schematic at the five corners in both modes, and a scratch supply-ramp deck. The
 The ``tx_amp_inputs_swapped`` fault (the amplifier's inputs exchanged) was rehearsed on a copy at tt
 before it was committed. ``tx_loop`` printed a phase margin of -180 degrees in both modes (return ratio
 -106 dB at 1 Hz, negative). ``tx_dc`` found the loop latched with the bottom device off: a common mode of
-1429 mV and no swing. With the operating point forced to the reference by ``.nodeset`` in a scratch
-deck, the return ratio at 1 Hz was -59 and the margin still printed -180.
+1429 mV and no swing. On the first cut of the driver, with the operating point forced to the reference by
+``.nodeset`` in a scratch deck, the return ratio at 1 Hz was -59 and the margin still printed -180. In
+the sign-off run of ``.ci/run`` the fault gave -180 degrees at every corner in both modes.
 
 Transmitter pre-driver and the gate-drive crossing
 --------------------------------------------------
@@ -391,15 +392,16 @@ The first extracted loopback run (``benches/loopback.sp`` at ss_cold with ``lo``
 rx_sum extracted, a first cut of the transmitter, run alone with ``ngspice -b``) took 177 s of one core,
 over three times the 47 s of the lane's own PRBS7 transient. The 0.3 ns board line, written as a lossless
 ``tline``, held the time step down (112,000 time points against 41,000 with the line shorted, which took
-81 s). An ``ltra`` line with no loss gave the lane's pins within 1 mV of the ``tline`` run in 86 s, and
-the benches were first fixed with it.
+81 s). An ``ltra`` line with no loss gave the lane's pins within 1 mV of the ``tline`` run in 86 s, and a
+ladder of ten LC sections within 10 mV in 120 s, so the benches were first fixed with the ``ltra`` line.
 
 Runs with a line element then stopped now and then with a timestep too small, ngspice naming the data
 source's or a clock source's branch: start-up runs at ss_cold and sf_cold after the supply ramp, and in
-the first clean-clone run of ``.ci/run`` the 600 Mb/s loopback run at tt with ``lo`` low. Three changes
+the first clean-clone run of ``.ci/run`` the 600 Mb/s loopback run at tt with ``lo`` low. Four changes
 made on the way did not cure it: the transmitter's clock moved to 0.4 bit after the data edge (it fell on
 a data edge before), the data source behind 50 ohm, and the start-up bench's bias currents written as
-ramps instead of 10 uA times min(1, v(vdd)/vdd); the ramps stay because they have no kink. With the
+ramps instead of 10 uA times min(1, v(vdd)/vdd), and gear integration, which went through in a plain
+ngspice run but not with sign-off's ngspice settings; the ramps stay because they have no kink. With the
 same deck and sign-off's ngspice settings, the run with the line shorted went through, as did the
 ``tline`` line (177 s) and a ladder of ten LC sections (62 s). The ladder's cutoff is 10.6 GHz, far above
 the 100 ps edges; it gave the lane's pins within 10 mV of the ``tline`` run at ss_cold and 400 Mb/s, and
@@ -416,3 +418,52 @@ the ramp at ss_cold in a run with a first cut of the pre-driver, so the allowanc
 The lane's clock in the loopback benches is the transmitter's bench clock delayed by a fixed time. At tt,
 ``rxo`` changed 1.58 to 1.63 ns after the transmitter's clock edge at 400 Mb/s and 1.56 to 1.66 ns at
 600 Mb/s, so the delay is 0.36 ns and 0.78 ns, about half a bit from those edges.
+
+Transmitter at the crossing corners
+-----------------------------------
+
+With the transmitter built, ``make crossings`` (``signoff run crossings/crossings.toml``, every leaf as
+its schematic) ran ``tx_dc`` and the loopback bench in both modes at the five crossing corners, beside the
+lane's rows. The lane gave no PRBS7 error, at most 87 ps of delay spread (ff, 1.98 V, -20 C, high
+resistors) and 84 to 101 degrees of loop margin, against 117 ps and 79 to 95 degrees in the run made
+before the core was drawn and its schematics followed the layout. Every row held, so no block was
+changed and no row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing, ``lo`` low and high (mV)
+     - Common mode, ``lo`` low and high (mV)
+     - Loopback errors, both modes
+     - Swing at the lane's pins, both modes (mV)
+   * - fs, 1.62 V, -20 C
+     - 198.9, 49.8
+     - 200.5, 200.7
+     - 0, 0
+     - 392, 98
+   * - fs, 1.62 V, 85 C
+     - 199.5, 50.0
+     - 196.5, 200.5
+     - 0, 0
+     - 408, 102
+   * - ff, 1.62 V, 85 C
+     - 199.2, 49.9
+     - 199.8, 200.6
+     - 0, 0
+     - 408, 102
+   * - ss, 1.62 V, 85 C, low resistors and capacitors
+     - 197.6, 49.5
+     - 210.7, 203.7
+     - 0, 0
+     - 349, 87
+   * - ff, 1.98 V, -20 C, high resistors and capacitors
+     - 200.1, 50.0
+     - 185.1, 196.2
+     - 0, 0
+     - 445, 112
+
+The common mode into the bench's ideal 100 ohm follows the resistor corner of the replica's load, as at
+the sign-off corners; the loop's phase margin at these corners, from ``tx_loop`` runs while the driver was
+sized, was 65 to 88 degrees.
+

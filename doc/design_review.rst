@@ -224,7 +224,8 @@ T6). T6 belongs to the drawing of every leaf, which is not built yet.
        start-up records at five corners and the loopback runs would add about an hour.
      - moderate
      - 190 CPU minutes for the whole of ``.ci/run``. One extracted loopback run was timed before the
-       benches were fixed, and the board line became a lossless ltra line, which halved it. The start-up
+       benches were fixed (177 s), and the board line became a ladder of ten LC sections, which took
+       120 s in the same run. The start-up
        record holds only the ramp, 400 ns of settling and 143 bits, runs with a 50 ps step limit, and
        gives the full-swing loopback row; the loopback bench runs only the ``lo`` mode and the 600 Mb/s
        stretch.
