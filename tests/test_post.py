@@ -399,25 +399,6 @@ def test_tx_tran_runt_pulse(tmp_path):
     assert figures["transition_ps"] > 2 * TB / PS
 
 
-def test_tx_tran_missing_raw(tmp_path):
-    tx_tran_run(tmp_path)
-    (tmp_path / "tx_tran.raw").unlink()
-    assert_unreadable("tx_tran", tmp_path, "no such file")
-
-
-def test_tx_tran_truncated(tmp_path):
-    tx_tran_run(tmp_path)
-    raw = tmp_path / "tx_tran.raw"
-    data = raw.read_bytes()
-    raw.write_bytes(data[: len(data) - 6 * 8 * 300])
-    assert_unreadable("tx_tran", tmp_path, "truncated")
-
-
-def test_tx_tran_missing_vector(tmp_path):
-    tx_tran_run(tmp_path, names=["time", "v(outp)", "v(outn)", "v(termp)", "i(vdd)"])
-    assert_unreadable("tx_tran", tmp_path, "v(termn)")
-
-
 def test_tx_tran_plan_without_a_key(tmp_path):
     tx_tran_run(tmp_path)
     plan = (tmp_path / "plan.txt").read_text()
@@ -529,25 +510,6 @@ def test_tx_startup_inverted_data(tmp_path):
     assert figures["bits"] == 127
 
 
-def test_tx_startup_missing_raw(tmp_path):
-    startup_run(tmp_path)
-    (tmp_path / "tx_startup.raw").unlink()
-    assert_unreadable("tx_startup", tmp_path, "no such file")
-
-
-def test_tx_startup_truncated(tmp_path):
-    startup_run(tmp_path)
-    raw = tmp_path / "tx_startup.raw"
-    data = raw.read_bytes()
-    raw.write_bytes(data[: len(data) - 5 * 8 * 1000])
-    assert_unreadable("tx_startup", tmp_path, "truncated")
-
-
-def test_tx_startup_missing_vector(tmp_path):
-    startup_run(tmp_path, names=["time", "v(outp)", "v(outn)", "v(clk)", "v(dout)"])
-    assert_unreadable("tx_startup", tmp_path, "v(rclk)")
-
-
 @pytest.mark.parametrize("key", ["ramp", "vcmref", "order"])
 def test_tx_startup_plan_without_a_key(tmp_path, key):
     startup_run(tmp_path)
@@ -600,27 +562,41 @@ def test_loopback_errors(tmp_path):
     assert (figures["errors"], figures["bits"], figures["lag"]) == (3, 127, 2)
 
 
-def test_loopback_missing_raw(tmp_path):
-    loopback_run(tmp_path)
-    (tmp_path / "loopback.raw").unlink()
-    assert_unreadable("loopback", tmp_path, "no such file")
-
-
-def test_loopback_truncated(tmp_path):
-    loopback_run(tmp_path)
-    raw = tmp_path / "loopback.raw"
-    data = raw.read_bytes()
-    raw.write_bytes(data[: len(data) - 5 * 8 * 100])
-    assert_unreadable("loopback", tmp_path, "truncated")
-
-
-def test_loopback_missing_vector(tmp_path):
-    loopback_run(tmp_path, names=["time", "v(inp)", "v(rclk)", "v(dout)"])
-    assert_unreadable("loopback", tmp_path, "v(inn)")
-
-
 def test_loopback_plan_without_a_key(tmp_path):
     loopback_run(tmp_path)
     plan = (tmp_path / "plan.txt").read_text()
     (tmp_path / "plan.txt").write_text(re.sub(r"lag_max = \S+\n", "", plan))
     assert_unreadable("loopback", tmp_path, "no lag_max")
+
+
+# unreadable transmitter records: the bench's run, the vectors of a record with one missing, that
+# vector, and how many bytes of whole records the truncated file loses
+UNREADABLE = {
+    "tx_tran": (tx_tran_run, ["time", "v(outp)", "v(outn)", "v(termp)", "i(vdd)"], "v(termn)", 6 * 8 * 300),
+    "tx_startup": (startup_run, ["time", "v(outp)", "v(outn)", "v(clk)", "v(dout)"], "v(rclk)", 5 * 8 * 1000),
+    "loopback": (loopback_run, ["time", "v(inp)", "v(rclk)", "v(dout)"], "v(inn)", 5 * 8 * 100),
+}
+
+
+@pytest.mark.parametrize("bench", sorted(UNREADABLE))
+def test_transmitter_missing_raw(tmp_path, bench):
+    UNREADABLE[bench][0](tmp_path)
+    (tmp_path / f"{bench}.raw").unlink()
+    assert_unreadable(bench, tmp_path, "no such file")
+
+
+@pytest.mark.parametrize("bench", sorted(UNREADABLE))
+def test_transmitter_truncated(tmp_path, bench):
+    run, _, _, lost = UNREADABLE[bench]
+    run(tmp_path)
+    raw = tmp_path / f"{bench}.raw"
+    data = raw.read_bytes()
+    raw.write_bytes(data[: len(data) - lost])
+    assert_unreadable(bench, tmp_path, "truncated")
+
+
+@pytest.mark.parametrize("bench", sorted(UNREADABLE))
+def test_transmitter_missing_vector(tmp_path, bench):
+    run, names, missing, _ = UNREADABLE[bench]
+    run(tmp_path, names=names)
+    assert_unreadable(bench, tmp_path, missing)
