@@ -332,11 +332,11 @@ the model. A common mode at which a block bench finds no edge counts every bit t
      - 654 ps
      - 968 ps
    * - CPU time of the model bench
-     - 204 s
-     - 149 s
-     - 149 s
-     - 148 s
-     - 158 s
+     - 208 s
+     - 152 s
+     - 152 s
+     - 152 s
+     - 159 s
 
 The least timing margin is taken over the five common modes. At tt the worst edge error against the
 whole-lane transient is 1.9%, on the falling 200 mV step (model 688 ps, transistors 675 ps). On the

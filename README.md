@@ -164,8 +164,8 @@ system) on this machine with 8 cores on 2026-12-24, of which the spec check of
 `signoff/onda_rail.toml` took 1082 s and its three faults 207 s. Within CI's 120 minutes a machine with
 2 cores has about 76 minutes of wall time for those 152 CPU minutes; it has not been run on one. The
 first clean-clone run with the transmitter took 168 CPU minutes, with the board line as an ltra element.
-Release 3 took 112 and 136 CPU minutes in two clean-clone runs, and the model bench takes 204 s of one
-core at tt and about 150 s at the other corners.
+Release 3 took 112 and 136 CPU minutes in two clean-clone runs. In the run above the model bench took
+208 s of one core at tt and 152 s to 159 s at the other corners.
 
 One PRBS7 transient at ss_cold and 0.2 V (the bench deck that sign-off wrote, run alone with
 `ngspice -b` on an idle machine) takes 47 s of one core with rx_input and rx_sum extracted and 17 s with
