@@ -42,8 +42,8 @@ cline far 0 0.6p
 
 * loopback leg: transmitter pad and bond wire, 0.3 ns of 50 ohm board line, lane bond wire and pad
 * the line is ten lc sections, whose 10 GHz cutoff is far above the 100 ps edges. The ltra element
-* stopped loopback runs with a timestep too small and tline took three times as long; the ladder gave
-* the lane's pins within 10 mV of a tline run at ss_cold, and its crossings within 8 ps at 600 Mb/s
+* stopped loopback runs with a timestep too small and tline took up to three times as long; the ladder
+* gave the lane's pins within 10 mV of a tline run at ss_cold, and its crossings within 8 ps at 600 Mb/s
 .subckt loop_leg tx rx
 xtx tx s0 tx_leg
 xs1 s0 s1 line_section

@@ -10,12 +10,10 @@ onda-rail loopback bench
 .param bits=143 preamble=16 lag_min=0 lag_max=4
 .param tstop={t0+(bits+lag_max+1)*tb}
 
-* the transmitter's clock rises 0.4 bit after the data edge, so that no clock edge falls on a
-* data breakpoint (coincident breakpoints stopped a run with a timestep too small). The lane's
-* flip-flop takes the same bench clock delayed by rdelay, one value a rate, kept at every corner.
-* At tt, rxo changes 1.58 to 1.63 ns after the transmitter's clock edge at 400 Mb/s and 1.56 to
-* 1.66 ns at 600 Mb/s, so 0.36 ns and 0.78 ns put the lane's clock edge about half a bit from them and off every
-* data and transmitter clock breakpoint.
+* the transmitter's clock rises 0.4 bit after the data edge. The lane's flip-flop takes the same
+* bench clock delayed by rdelay, one value a rate, kept at every corner. At tt, rxo changes 1.58 to
+* 1.63 ns after the transmitter's clock edge at 400 Mb/s and 1.56 to 1.66 ns at 600 Mb/s, so 0.36 ns
+* and 0.78 ns put the lane's clock edge about half a bit from them.
 .param rdelay={rate > 500e6 ? 0.78n : 0.36n}
 
 .csparam supply={vdd} rate={rate} t0={t0} te={te} tstop={tstop}

@@ -19,9 +19,7 @@ onda-rail transmitter start-up bench
 .csparam supply={vdd} rate={rate} t0={t0} te={te} tstop={tstop} ramp={ramp}
 .csparam bits={bits} preamble={preamble} lag_min={lag_min} lag_max={lag_max}
 
-* both lanes on one supply that ramps from 0 V; the bias currents ramp with it, the reference does not.
-* bias currents written as min(1, v(vdd)/vdd) stopped runs at ss_cold and sf_cold with a timestep
-* too small after the ramp, where the kink sits at the supply's own value
+* both lanes on one supply that ramps from 0 V; the bias currents ramp with it, the reference does not
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vbench vbench 0 {vdd}
 itxbias vdd txbias pwl(0 0 {ramp} 10u)

@@ -413,7 +413,8 @@ CPU, 40 ps moved them by 12 ps in 34 s and 50 ps moved dout by 17 ps in 34 s, ag
 
 The start-up allowance was first 200 ns after the ramp. The common mode settled within 10 mV 245 ns after
 the ramp at ss_cold in a run with a first cut of the pre-driver, so the allowance is 400 ns
-(``LEAD_BITS`` in the stimulus).
+(``LEAD_BITS`` in the stimulus). In the sign-off run of ``.ci/run`` the slowest corner settled 315 ns
+after the ramp (ss_hot).
 
 The lane's clock in the loopback benches is the transmitter's bench clock delayed by a fixed time. At tt,
 ``rxo`` changed 1.58 to 1.63 ns after the transmitter's clock edge at 400 Mb/s and 1.56 to 1.66 ns at

@@ -12,8 +12,8 @@ DELAY_LEVELS = ["0.1", "0.2", "0.9", "{vdd-0.3}"]
 SWEEP_SEGMENTS = 32
 RAMP = "1n"
 
-# a 1 us supply ramp and 400 ns of settling at 400 Mb/s; the common mode took up to
-# 245 ns after the ramp in an extracted start-up run at ss_cold
+# a 1 us supply ramp and 400 ns of settling at 400 Mb/s; in the sign-off run the common mode
+# settled at most 315 ns after the ramp (ss_hot)
 LEAD_BITS = 560
 
 # ngspice rejects very long PWL lines, so every point gets its own continuation line
