@@ -161,9 +161,12 @@ On a fresh machine:
 with their four planted faults, rx_input and rx_sum extracted, the model bench and the transmitter's
 benches at every corner) took 1376 s of wall time and 152 minutes of CPU time (9026 s user and 90 s
 system) on this machine with 8 cores on 2026-12-24, of which the spec check of
-`signoff/onda_rail.toml` took 1082 s and its three faults 207 s. Within CI's 120 minutes a machine with
-2 cores has about 76 minutes of wall time for those 152 CPU minutes; it has not been run on one. The
-first clean-clone run with the transmitter took 168 CPU minutes, with the board line as an ltra element.
+`signoff/onda_rail.toml` took 1082 s and its three faults 207 s. A last clean-clone run, after commits
+that changed only comments, documents and tests, gave the same figures in every row and took 1455 s
+and 164 CPU minutes (9764 s user and 94 s system), which leaves 26 of the 190 CPU minutes free. Within
+CI's 120 minutes a machine with 2 cores has about 82 minutes of wall time for 164 CPU minutes; it has
+not been run on one. The first clean-clone run with the transmitter took 168 CPU minutes, with the
+board line as an ltra element.
 Release 3 took 112 and 136 CPU minutes in two clean-clone runs. In the run above the model bench took
 208 s of one core at tt and 152 s to 159 s at the other corners.
 
