@@ -41,7 +41,6 @@ DELTA_FIRST = -0.6e-9
 DELTA_LAST = 0.4e-9
 DELTA_STEP = 10e-12
 
-TITLE = "onda-rail model bench"
 PLAN_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -174,7 +173,7 @@ def sweep_timeline(common_modes):
     return cm_points, diff_points, edges, stop
 
 
-# decks
+# stimuli
 
 def pwl(name, node, points):
     lines = [f"{name} {node} 0 PWL("]
@@ -188,46 +187,22 @@ def pwl(name, node, points):
     return "\n".join(lines)
 
 
-def lane_deck(setting, title, cm_points, diff_points, stop, raw, clock, saves):
+def lane_stimulus(title, cm_points, diff_points, stop, clock):
+    """stimulus.inc of benches/model_lane.sp; clock is (period, delay), or None to hold it low."""
+    period, delay, high = (BIT, 0.0, "0") if clock is None else (clock[0], clock[1], "{vdd}")
     return "\n".join([
-        f"{TITLE}: {title}",
-        f".include {setting.header}",
-        f".include {setting.netlist}",
-        f".include {setting.root}/circuits/rx_lane.spice",
-        f".include {setting.root}/benches/fixture.spice",
-        "",
-        "vdd vdd 0 {vdd}",
-        "vbench vbench 0 {vdd}",
-        "xbias vdd ibias bias_source",
+        f"* {title}, written by onda_rail.model_bench",
+        f".param tstop={stop:.6e}",
+        f".param clock_period={period:.6e} clock_delay={delay:.6e} clock_high={high}",
         pwl("vcmsrc", "ncm", cm_points),
-        "vamp namp 0 dc 1",
         pwl("vdiff", "ndiff", diff_points),
-        "xdriver ncm namp ndiff srcp srcn leg_driver",
-        "xlegp srcp inp pad_leg",
-        "xlegn srcn inn pad_leg",
-        clock,
-        "xlane inp inn ibias clk rxo dout vdd 0 rx_lane",
-        "xload dout vbench dout_load",
-        "",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let divider = (v(inp) - v(inn)) / (v(srcp) - v(srcn))",
-        "let gain = 1 / divider",
-        "alter vamp dc = $&gain",
-        "echo \"divider = $&divider\" > plan.txt",
-        f"echo \"tstop = {stop:.6e}\" >> plan.txt",
-        "save " + " ".join(saves),
-        f"tran 10p {stop:.6e}",
-        f"write {raw} " + " ".join(f"v({node})" for node in saves),
-        ".endc",
-        ".end",
         "",
     ])
 
 
-def sampler_deck(setting, phase):
-    """Data edges swept across the bench clock, one capture a clock, rising tests then falling ones."""
+def sampler_stimulus(phase):
+    """stimulus.inc of benches/model_sampler.sp: data edges swept across the bench clock,
+    one capture a clock, rising tests then falling ones."""
     count = round((DELTA_LAST - DELTA_FIRST) / DELTA_STEP) + 1
     start = 10e-9
     current = 0.0
@@ -246,41 +221,14 @@ def sampler_deck(setting, phase):
         rows.append(direction)
     stop = start + 2 * count * BIT + phase + BIT / 2
 
-    deck = "\n".join([
-        f"{TITLE}: buffer trip point, clock path and flip-flop window",
-        f".include {setting.header}",
-        f".include {setting.netlist}",
-        f".include {setting.root}/benches/fixture.spice",
-        "",
-        "vdd vdd 0 {vdd}",
-        "vbench vbench 0 {vdd}",
-        "",
-        "* buffer trip point",
-        "vtrip tin 0 dc 0",
-        "xtrip tin tout vdd 0 rx_buf",
-        "",
-        "* data into the flip-flop through a buffer",
+    text = "\n".join([
+        "* data ramp and clock of the sampler run, written by onda_rail.model_bench",
+        f".param tstop={stop:.6e}",
+        f".param clock_period={BIT:.6e} clock_delay={start + phase:.6e}",
         pwl("vdata", "nramp", points),
-        "bdata din 0 v = v(nramp) * {vdd}",
-        "xbuffer din d vdd 0 rx_buf",
-        f"xclock clk vbench clock_path period={BIT:.6e} delay={start + phase:.6e}",
-        "xflop clk d 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1",
-        "xload q vbench dout_load",
-        "",
-        ".control",
-        "set num_threads=1",
-        f"dc vtrip 0 {setting.vdd:.4f} 1m",
-        f"meas dc trip find v(tin) when v(tout) = {setting.vdd / 2:.4f}",
-        "echo \"trip = $&trip\" > plan.txt",
-        f"echo \"tstop = {stop:.6e}\" >> plan.txt",
-        "save clk d q",
-        f"tran 10p {stop:.6e}",
-        "write sampler.raw v(clk) v(d) v(q)",
-        ".endc",
-        ".end",
         "",
     ])
-    return deck, rows, start, stop
+    return text, rows, start, stop
 
 
 # runs
@@ -303,8 +251,8 @@ def read_plan(path):
     return plan
 
 
-def run_deck(setting, name, text, raw):
-    folder = simulate(setting, name, text, raw)
+def run_deck(setting, name, bench, stimulus, raw):
+    folder = simulate(setting, name, corner_deck(setting, bench), raw, stimulus)
     plan = read_plan(os.path.join(folder, "plan.txt"))
     if "tstop" not in plan:
         raise BenchError(f"{name}: plan.txt gives no tstop")
@@ -312,15 +260,18 @@ def run_deck(setting, name, text, raw):
     return plan, time, vectors
 
 
-def simulate(setting, name, text, raw=None):
+def simulate(setting, name, text, raw=None, stimulus=None):
     folder = os.path.join(setting.folder, name)
     os.makedirs(folder, exist_ok=True)
-    for stale in (raw, "plan.txt"):
+    for stale in (raw, "plan.txt", "stimulus.inc"):
         if stale is None:
             continue
         path = os.path.join(folder, stale)
         if os.path.exists(path):
             os.remove(path)
+    if stimulus is not None:
+        with open(os.path.join(folder, "stimulus.inc"), "w") as handle:
+            handle.write(stimulus)
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
         handle.write(text)
@@ -339,15 +290,22 @@ LEAVES = ("rx_term", "rx_input", "rx_sum", "rx_buf")
 NOISE_FIGURES = ("vn_0v2_uv", "vn_1v2_uv")
 
 
-def noise(setting):
-    """The project's noise deck, run here on this corner's netlist: input-referred noise at the pins."""
-    path = os.path.join(setting.root, "benches", "noise.sp")
+def corner_deck(setting, bench):
+    """A deck of benches/ on this corner's netlist: the leaves' schematic includes give way to it."""
+    path = os.path.join(setting.root, "benches", f"{bench}.sp")
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such file")
     with open(path) as handle:
         lines = handle.read().splitlines()
     body = [line for line in lines[1:]
             if not any(re.match(rf"^\.include\s+\$ROOT/circuits/{leaf}\.spice\s*$", line) for leaf in LEAVES)]
     text = "\n".join([lines[0], f".include {setting.header}", f".include {setting.netlist}"] + body) + "\n"
-    folder = simulate(setting, "noise", text.replace("$ROOT", setting.root))
+    return text.replace("$ROOT", setting.root)
+
+
+def noise(setting):
+    """The project's noise deck, run here on this corner's netlist: input-referred noise at the pins."""
+    folder = simulate(setting, "noise", corner_deck(setting, "noise"))
 
     values = {}
     with open(os.path.join(folder, "run.log"), errors="replace") as log:
@@ -396,9 +354,8 @@ def sweep(setting, trip):
         levels.append(round(cm, 3))
         cm += 0.05
     cm_points, diff_points, edges, stop = sweep_timeline(levels)
-    deck = lane_deck(setting, "common-mode sweep", cm_points, diff_points, stop, "sweep.raw",
-                     "xclock clk vbench clock_path high=0", ["inp", "inn", "xlane.out", "rxo"])
-    plan, time, vectors = run_deck(setting, "sweep", deck, "sweep.raw")
+    stimulus = lane_stimulus("common-mode sweep", cm_points, diff_points, stop, None)
+    plan, time, vectors = run_deck(setting, "sweep", "model_lane", stimulus, "lane.raw")
     found = measure_edges(time, vectors, edges, trip, setting.vdd)
     worst = np.zeros(len(levels))
     for edge, result in zip(edges, found):
@@ -451,8 +408,8 @@ def front_end(edges, found, common_modes):
 
 
 def sampler_window(setting, phase):
-    deck, rows, start, stop = sampler_deck(setting, phase)
-    plan, time, vectors = run_deck(setting, "sampler", deck, "sampler.raw")
+    stimulus, rows, start, stop = sampler_stimulus(phase)
+    plan, time, vectors = run_deck(setting, "sampler", "model_sampler", stimulus, "sampler.raw")
     clock, data, stored = require(vectors, "v(clk)", "v(d)", "v(q)")
     half = setting.vdd / 2
     clock_edges = measure.crossings(time, clock, half, RISING, start)
@@ -555,10 +512,8 @@ def delay_error(setting, table, pad, trip, phase):
     cm = common_mode(COMPARE_LEVEL, setting.vdd)
     bits = prbs(7, 143)
     cm_points, diff_points, edges, stop, t0 = comparison_timeline(bits, cm)
-    clock = f"xclock clk vbench clock_path period={BIT:.6e} delay={t0 + phase:.6e}"
-    deck = lane_deck(setting, "whole-lane comparison", cm_points, diff_points, stop, "compare.raw",
-                     clock, ["inp", "inn", "xlane.out", "rxo"])
-    plan, time, vectors = run_deck(setting, "compare", deck, "compare.raw")
+    stimulus = lane_stimulus("whole-lane comparison", cm_points, diff_points, stop, (BIT, t0 + phase))
+    plan, time, vectors = run_deck(setting, "compare", "model_lane", stimulus, "lane.raw")
     found = measure_edges(time, vectors, edges, trip, setting.vdd)
     if table is None or any(hit is None for hit in found):
         return 100.0, []
@@ -621,9 +576,8 @@ def run(setting):
     # front-end tables
     cm_points, diff_points, edges, stop = table_timeline(common_modes, TABLE_LEVELS,
                                                          MEMORY_PAIRS)
-    deck = lane_deck(setting, "front-end tables", cm_points, diff_points, stop, "table.raw",
-                     "xclock clk vbench clock_path high=0", ["srcp", "srcn", "inp", "inn", "xlane.out", "rxo"])
-    plan, time, vectors = run_deck(setting, "table", deck, "table.raw")
+    stimulus = lane_stimulus("front-end tables", cm_points, diff_points, stop, None)
+    plan, time, vectors = run_deck(setting, "table", "model_lane", stimulus, "lane.raw")
     found = measure_edges(time, vectors, edges, trip, setting.vdd)
     tables = front_end(edges, found, common_modes)
     pad, pin_lag = pad_from_table(plan["divider"], time, vectors, edges)
