@@ -16,6 +16,9 @@ onda-rail prbs7 bench
 * and 0.8 ns, so 1.95 ns places the clock edge near the middle of the eye.
 .param tphase=1.95n
 
+* the 1 Gb/s row sets tphase=1.25n. At tt and 0.2 V a sweep in 0.1 ns steps failed at 1.7
+* and 1.8 ns and passed from 1.9 ns to 2.6 ns, one bit on from 0.9 to 1.6 ns
+
 .csparam rate={rate} t0={t0} te={te} tstop={tstop} swing={swing}
 .csparam bits={bits} preamble={preamble} lag_min={lag_min} lag_max={lag_max}
 
@@ -58,7 +61,9 @@ echo "lag_min = $&lag_min" >> plan.txt
 echo "lag_max = $&lag_max" >> plan.txt
 
 save inp inn clk dout rxo vdd#branch
-tran 10p $&tstop
+* a 50 ps step limit in place of the 10 ps print step took a tt run from 46 s to 16 s of cpu,
+* with the same errors and 1.2040 mW against 1.2043 mW at 0.2 V
+tran 10p $&tstop 0 50p
 write prbs7.raw v(inp) v(inn) v(clk) v(dout) v(rxo) vdd#branch
 .endc
 

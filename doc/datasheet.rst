@@ -262,6 +262,11 @@ edges swept across the clock, and the noise deck. At tt it also runs a whole-lan
 a 200 mV step each way and a PRBS7 record at 100 mV with +15 mV of offset, and compares every edge with
 the model. A common mode at which a block bench finds no edge counts every bit there as an error.
 
+Its runs are plain decks in ``benches/``: ``model_lane.sp`` for the sweep, the tables and the
+comparison, ``model_sampler.sp`` for the buffer and the flip-flop, and ``noise.sp``. The bench writes
+each run's sources into a ``stimulus.inc`` beside the deck in the run folder and fits what the runs
+return.
+
 .. list-table:: Fitted parameters at 0.2 V
    :header-rows: 1
 
