@@ -54,8 +54,8 @@ echo "lag_min = $&lag_min" >> plan.txt
 echo "lag_max = $&lag_max" >> plan.txt
 
 save inp inn rclk dout
-* a 50 ps step limit, as in the start-up bench, took the tt run with lo from 90 s to 39 s of cpu,
-* with the same errors and a received swing of 99.72 mV against 99.77 mV
+* a 50 ps step limit, as in the start-up bench, took the two tt runs with lo, at 400 and 600 Mb/s,
+* from 179 s to 78 s of cpu, with the same errors and 99.72 mV of received swing against 99.77 mV
 tran 10p $&tstop 0 50p
 write loopback.raw v(inp) v(inn) v(rclk) v(dout)
 .endc

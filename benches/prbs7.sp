@@ -61,8 +61,8 @@ echo "lag_min = $&lag_min" >> plan.txt
 echo "lag_max = $&lag_max" >> plan.txt
 
 save inp inn clk dout rxo vdd#branch
-* a 50 ps step limit in place of the 10 ps print step took a tt run from 46 s to 16 s of cpu,
-* with the same errors and 1.2040 mW against 1.2043 mW at 0.2 V
+* a 50 ps step limit in place of the 10 ps print step took the two tt runs at 0.2 V, at 400
+* and 600 Mb/s, from 93 s to 32 s of cpu, with the same errors and 1.2040 mW against 1.2043 mW
 tran 10p $&tstop 0 50p
 write prbs7.raw v(inp) v(inn) v(clk) v(dout) v(rxo) vdd#branch
 .endc
