@@ -1,6 +1,13 @@
 onda-rail duty bench
 
 .include $ROOT/circuits/rx_lane.spice
+
+* leaves that a configuration does not list, such as those left undrawn beside a
+* drawn block, come from these; sign-off replaces the copies of the cells it lists
+.include $ROOT/circuits/rx_term.spice
+.include $ROOT/circuits/rx_input.spice
+.include $ROOT/circuits/rx_sum.spice
+.include $ROOT/circuits/rx_buf.spice
 .include $ROOT/benches/fixture.spice
 
 .param tb=2.5n te=100p t0=5n
