@@ -1,6 +1,11 @@
 onda-rail transmitter transient bench
 
 .include $ROOT/circuits/tx_lane.spice
+
+* leaves that a configuration does not list come from these, and sign-off
+* replaces the copies of the cells it lists
+.include $ROOT/circuits/tx_pre.spice
+.include $ROOT/circuits/tx_drv.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/tx_prbs7.inc
 
