@@ -1,7 +1,7 @@
 PYTHON ?= python3
 STIMULI := build/stim/prbs7.inc build/stim/delay.inc build/stim/cm_sweep.inc \
   build/stim/tx_prbs7.inc build/stim/tx_startup.inc
-LAYOUTS := build/layout/rx_input.gds build/layout/rx_sum.gds
+LAYOUTS := build/layout/rx_input.gds build/layout/rx_sum.gds build/layout/tx_drv.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PLOT_OPTIONS ?=
@@ -26,7 +26,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout $* was not written" >&2; exit 1; }
 
 pictures: $(LAYOUTS)
-	for cell in rx_input rx_sum; do \
+	for cell in rx_input rx_sum tx_drv; do \
 	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
 

@@ -64,6 +64,7 @@ xmrd rlo vdd rbot vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.46
 xmre rlo lo rbot vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 m=3 mult=3 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ with lo, three more fingers of xmrd
 xmrba rbot vg vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.7 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one finger of xmba
 xmrbb rbot vgx vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.6 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ one finger of xmbb
+xmrbz rbot vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.6 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ held off: it shares xmrbb's drain strip in the middle of the xmbb row
 xmrbc rbot vgl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.7 nf=1 m=3 mult=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ with lo, three more fingers of xmba
 
 * replica gates that only lo turns on
