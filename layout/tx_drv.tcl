@@ -1,7 +1,7 @@
 drc off
 snap internal
 
-# drawing helpers, all in um
+# drawing helpers, in um
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -36,7 +36,7 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
-# vertical m3 line with a via2 at each listed y
+# m3 riser with a via2 at each y
 proc riser {x ys {width 0.5}} {
     set ys [lsort -real $ys]
     vwire m3 $x [lindex $ys 0] [lindex $ys end] $width
@@ -66,7 +66,7 @@ proc guard {diff contact x1 y1 x2 y2} {
     tap_band $diff $contact [expr {$x2 - $t}] $y1 $x2 $y2
 }
 
-# devices from the kit generators, one subcell each, placed by the centre of their diffusion
+# kit device, placed by its diffusion centre
 
 proc device {name model x y w l nf {top 1} {bottom 0} {options {}}} {
     global geom
@@ -107,7 +107,7 @@ proc g {name key} {
     return [dict get $geom($name) $key]
 }
 
-# x of source/drain strip k, x of gate k, y of the gate contacts (top or bottom)
+# strip, gate and gate contact positions
 proc sx {name k} {
     expr {[g $name x] + ($k - [g $name nf] / 2.0) * [g $name pitch]}
 }
@@ -124,7 +124,7 @@ proc gy {name {side top}} {
     return [expr {[g $name y] - $offset}]
 }
 
-# m2 strap across a device with a via on each listed strip
+# m2 strap with a via on each strip
 proc strap {name y strips {width 0.3} {left {}} {right {}}} {
     set xs {}
     foreach k $strips {
@@ -136,7 +136,7 @@ proc strap {name y strips {width 0.3} {left {}} {right {}}} {
     hwire m2 $y $left $right $width
 }
 
-# m1 bar over the contacts of gates k1..k2
+# m1 bar over gate contacts
 proc bar {name k1 k2 {side top}} {
     set y [gy $name $side]
     set x1 [expr {[gx $name $k1] - [g $name half]}]
@@ -144,14 +144,14 @@ proc bar {name k1 k2 {side top}} {
     rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
 
-# m1 from the contact of gate k out to an m2 line at y, with its via
+# gate contact to an m2 line
 proc stub {name k y {side top}} {
     set x [gx $name $k]
     vwire m1 $x [gy $name $side] $y 0.26
     via1 $x $y
 }
 
-# strip k carried out to the gate contact row, and along it to gate k2
+# strip tied to a gate contact
 proc tie {name k k2 {side top}} {
     set x [sx $name $k]
     set xg [gx $name $k2]
@@ -162,7 +162,7 @@ proc tie {name k k2 {side top}} {
     extend $name $k $y
 }
 
-# strip k extended to height y
+# strip extended to y
 proc extend {name k y} {
     set x [sx $name $k]
     set yc [g $name y]
@@ -181,9 +181,9 @@ box values 0 0 0 0
 set xs 56.0
 set ys 47.0
 
-# current source: four rows of an end dummy, 21 two-finger units and an end dummy
-# A xmsa, B xmsb, R xmrs, D a dummy unit on vdd; the replica sits in the middle of the array
-# units share their drain strip, so odd strips are vdd and strip 2u+2 is unit u's drain
+# current source, 40:1 with the replica unit in the centre
+# A xmsa, B xmsb, R xmrs, D dummy unit on vdd
+# units share their drain strip, so odd strips are vdd
 set pattern(src1) {B A B A B B B B A B D B A B B B B A B B B}
 set pattern(src2) {B B B A B B B B A B R B A B B B B A B A B}
 set pattern(src3) {B A B A B B B B A B R B A B B B B A B B B}
@@ -193,7 +193,7 @@ set srcrow(src2) [list [expr {$ys + 5.5}] bottom]
 set srcrow(src3) [list [expr {$ys + 10.2}] top]
 set srcrow(src4) [list [expr {$ys + 15.7}] bottom]
 
-# m2 lines: straps over each row, gate lines in the channel of each facing pair
+# strap and gate line offsets
 set strapy(vdd) -1.1
 set strapy(nsa) -0.45
 set strapy(nsb) 0.1
@@ -220,7 +220,7 @@ foreach row {src1 src2 src3 src4} {
     set drains(rsa) {}
     for {set k 1} {$k < 44} {incr k 2} {lappend drains(vdd) $k}
 
-    # end dummies, gates to their outer strips
+    # end dummies
     bar $row 0 0 $side
     tie $row 0 0 $side
     bar $row 43 43 $side
@@ -239,8 +239,8 @@ foreach row {src1 src2 src3 src4} {
         }
     }
 
-    # vdd carries 0.5 mA a row, nsb 0.375 mA: met1/met2 DCCURRENTDENSITY 2.8 mA/um at 90 C in the
-    # kit's tech LEF, so 0.6 um and 0.4 um leave a factor of 3
+    # vdd 0.5 mA and nsb 0.375 mA a row: met2 DCCURRENTDENSITY AVERAGE at Tj 90 C is
+    # 2.8 mA/um, so 0.6 um and 0.4 um
     strap $row [expr {$y + $strapy(vdd)}] $drains(vdd) 0.6 $xleft $xright
     strap $row [expr {$y + $strapy(nsa)}] $drains(nsa) 0.3 $xleft
     strap $row [expr {$y + $strapy(nsb)}] $drains(nsb) 0.4 $xleft
@@ -253,9 +253,8 @@ foreach lines {src1 src3} {
     hwire m2 $gateline($lines,vbx) $xleft [expr {$xs + 44.0}]
 }
 
-# cascodes: two rows of a 20-unit segment, the replica's island and another segment
-# units share their source strip, so the outer strips are drains; the island keeps rtop apart
-# from top, and its end dummies sit on rtop
+# cascodes, replica island in the centre
+# units share their source strip; the island's end dummies sit on rtop
 set pattern(cas1) {B B A B B B A B B B B B A B B B A B B A}
 set pattern(cas2) {A B B A B B B A B B B B B A B B B A B B}
 set xisland [expr {$xs - 15.43}]
@@ -296,7 +295,7 @@ foreach row {1 2} {
                 stub $name $k $gateline(cas,vcx) $side
             }
         }
-        # top carries up to 1 mA a row: met2 DCCURRENTDENSITY 2.8 mA/um, 0.6 um
+        # top up to 1 mA a row: 0.6 um of met2 at 2.8 mA/um
         strap $name [expr {$y + $casy(top)}] $strips(top) 0.6 $xleft
         strap $name [expr {$y + $casy(nsa)}] $strips(nsa) 0.3 $xleft
         strap $name [expr {$y + $casy(nsb)}] $strips(nsb) 0.4 $xleft
@@ -316,10 +315,10 @@ foreach row {1 2} {
 }
 hwire m2 $gateline(cas,vcx) $xleft [expr {$xisland + 30.0}]
 
-# pmos bias and gate switches beside the cascodes
-# lower row gates up, upper row gates down into one channel; the upper row's strips go up
+# pmos bias and gate switches
+# lower row gates up, upper row gates down into one channel
 set yr1 $yc1
-set yr2 [expr {$yc1 + 9.0}]
+set yr2 [expr {$yc1 + 5.0}]
 set midline(vcp) $gateline(cas,vcp)
 set midline(vbp) [expr {$yc1 + 3.25}]
 set midline(lo) [expr {$yc1 + 3.75}]
@@ -338,7 +337,7 @@ strap xmrc [expr {$yr1 - 0.4}] {1} 0.3 {} 79.4
 riser 79.4 [list [expr {$yr1 - 0.4}] $midline(vbp)] 0.4
 
 set upper {
-    xmgp sky130_fd_pr__pfet_01v8_lvt 74.0 8 0.35 lo {vgx vg}
+    xmgp sky130_fd_pr__pfet_01v8_lvt 74.0 4 0.35 lo {vgx vg vgx}
     xmhp sky130_fd_pr__pfet_01v8_lvt 76.5 4 0.35 lob {vgl vg}
     xmnb sky130_fd_pr__pfet_01v8_lvt 80.0 0.6 1.75 vbp {vcn vdd}
     xmyp sky130_fd_pr__pfet_01v8 82.5 1 0.15 lo {vbx vbp}
@@ -347,21 +346,23 @@ set upper {
     xmxu sky130_fd_pr__pfet_01v8 87.0 1 0.15 lob {vcx vdd}
     xmli sky130_fd_pr__pfet_01v8 88.5 1 0.15 lo {lob vdd}
 }
-set topline(vgx) [expr {$yc1 + 14.4}]
-set topline(vg) [expr {$yc1 + 14.9}]
-set topline(vgl) [expr {$yc1 + 15.4}]
-set topline(vcn) [expr {$yc1 + 15.9}]
-set topline(vbx) [expr {$yc1 + 16.4}]
-set topline(vbp) [expr {$yc1 + 16.9}]
-set topline(vcx) [expr {$yc1 + 17.4}]
-set topline(vcp) [expr {$yc1 + 17.9}]
-set topline(lob) [expr {$yc1 + 18.4}]
-set topline(vdd) [expr {$yc1 + 19.1}]
+set topline(vgx) [expr {$yc1 + 10.4}]
+set topline(vg) [expr {$yc1 + 10.9}]
+set topline(vgl) [expr {$yc1 + 11.4}]
+set topline(vcn) [expr {$yc1 + 11.9}]
+set topline(vbx) [expr {$yc1 + 12.4}]
+set topline(vbp) [expr {$yc1 + 12.9}]
+set topline(vcx) [expr {$yc1 + 13.4}]
+set topline(vcp) [expr {$yc1 + 13.9}]
+set topline(lob) [expr {$yc1 + 14.4}]
+set topline(vdd) [expr {$yc1 + 15.1}]
 foreach {name model x w l gate nets} $upper {
-    device $name $model $x $yr2 $w $l 1 0 1
-    bar $name 0 0 bottom
+    set nf [expr {[llength $nets] - 1}]
+    device $name $model $x [expr {$yr2 + $w / 2.0}] $w $l $nf 0 1
+    bar $name 0 [expr {$nf - 1}] bottom
     stub $name 0 $midline($gate) bottom
-    foreach k {0 1} net $nets {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $nets $k]
         extend $name $k $topline($net)
         via1 [sx $name $k] $topline($net)
     }
@@ -376,9 +377,10 @@ foreach net {lo lob vbp} {
 }
 hwire m2 $midline(vcp) $xleft 78.0
 
-# bridge: xmup | xmun above xmdp | xmdn, each row one diffusion mirrored about its middle strip
-# short gates take their contacts on alternate sides, so each half has a bar on both sides
-# joined beyond its end strip
+# bridge switches mirrored about the bridge axis
+# xmup | xmun over xmdp | xmdn
+# short gates take their contacts on alternate sides, so each half has a bar on both
+# sides, joined beyond its end strip
 set xbridge 15.0
 set yup 33.0
 set ydn 21.0
@@ -409,7 +411,7 @@ foreach net {a ab} {
     hwire m2 $line($net) [expr {$xbridge - 4.2}] [expr {$xbridge + 4.2}]
 }
 
-# six vias a strip: a strip shared by two fingers carries 0.67 mA, and via1 is rated 0.29 mA (tech LEF)
+# six via1 a strip: 0.67 mA against 0.29 mA a via
 proc bridge_strap {name y1 y2 strips x1 x2} {
     rect m2 $x1 $y1 $x2 $y2
     foreach k $strips {
@@ -419,7 +421,7 @@ proc bridge_strap {name y1 y2 strips x1 x2} {
     }
 }
 
-# via2 array, rated 0.48 mA a via in the tech LEF
+# via2 array
 proc via2_array {x y columns rows} {
     for {set i 0} {$i < $columns} {incr i} {
         for {set j 0} {$j < $rows} {incr j} {
@@ -428,8 +430,8 @@ proc via2_array {x y columns rows} {
     }
 }
 
-# top, bot, outp and outn carry 2 mA: met2 DCCURRENTDENSITY 2.8 mA/um at 90 C (tech LEF), so the 3.4 um
-# straps carry 9.5 mA; the met3 joins are 1.6 um at 6.8 mA/um
+# top, bot, outp and outn at 2 mA: DCCURRENTDENSITY AVERAGE at Tj 90 C is 2.8 mA/um in met2
+# and 6.8 mA/um in met3, so 3.4 um met2 straps (9.5 mA) and 1.6 um met3 joins (10.9 mA)
 set xtop 0.8
 set xbot 20.5
 bridge_strap bridge_up [expr {$yup + 0.8}] [expr {$yup + 4.2}] {0 2 4 6 8 10 12} $xleft [expr {[sx bridge_up 12] + 0.2}]
@@ -448,9 +450,9 @@ foreach name {outp outn} first {1 7} {
 via2_array $xbot [expr {$ydn - 2.5}] 2 4
 via2_array $xtop [expr {$yup + 2.5}] 2 4
 
-# bottom device: one row of xmbb units over two rows of xmba units, sources on m1 rails between them
-# the replica's units sit in the middle of each row: xmrbb with a dummy held off (xmrbz), xmrba with
-# one xmrbc finger, and two xmrbc fingers
+# bottom device and replica, replica units in the centre
+# one row of xmbb over two rows of xmba, sources on m1 rails between them
+# xmrbb beside a held-off finger (xmrbz), xmrba beside one xmrbc finger, two xmrbc fingers
 set yb1 37.4
 set ya2 32.25
 set ya1 28.86
@@ -537,9 +539,9 @@ hwire m2 $line(vg) [sx xmba_lower 0] 75.4
 hwire m2 $line(vgl) [sx xmba_lower 0] 76.2
 vwire m3 $xbot [expr {$ydn - 4.0}] [expr {$yb1 + 0.2}] 1.0
 
-# replica load, the two halves side by side; xrrh on the left, then xrl4 to xrl1 in a serpentine
-# the lines of the channel below the switch row pass over the end contacts and take a via where
-# they are the head's net
+# replica load, halves side by side
+# xrrh on the left, xrl4 to xrl1 in a serpentine
+# channel lines cross the end contacts and take a via on their own net
 resistor xrrh sky130_fd_pr__res_high_po_1p41 23.5 16.0 7.56
 resistor xrl4 sky130_fd_pr__res_high_po_2p85 27.1 13.755 3.13
 resistor xrl3 sky130_fd_pr__res_high_po_2p85 31.35 13.755 3.13
@@ -551,7 +553,7 @@ rect m1 31.35 10.17 35.6 11.0
 rect m1 35.6 16.3 39.85 17.34
 resistor xrc sky130_fd_pr__res_high_po_0p35 43.0 13.32 17.45
 
-# switch row: gates up to the lines above, strips down to the channel below
+# switch row
 set yn1 19.5
 set line(lob) 22.35
 set line(lo) 22.85
@@ -602,7 +604,7 @@ foreach {name model w gate nets} $switches {
     set x [expr {$x + 1.6}]
 }
 
-# channel lines, each from its last pin to its riser or head
+# channel lines
 set xvss 44.0
 hwire m2 $line(lob) [sx xmtf 0] 73.0
 hwire m2 $line(lo) [sx xmtl 0] 72.2
@@ -631,11 +633,11 @@ via1 39.85 $chan(tap1)
 hwire m2 $chan(rhi) 23.5 [sx xmru 1]
 via1 23.5 $chan(rhi)
 
-# vss spine from the bottom ring to the tap band under the bottom device
+# vss spine
 vwire m1 $xvss 0.5 27.2 0.26
 via1 $xvss $chan(vss)
 
-# bias row: xmk0 and xmb0 in series, xmk1 and xmb1 in series
+# bias row
 set yn2 5.0
 set line(ibias) 7.35
 device xmk0 sky130_fd_pr__nfet_01v8_lvt 47.0 $yn2 4 0.5 4
@@ -659,7 +661,7 @@ foreach k {0 2 4} {extend xmb0 $k 0.5}
 foreach k {1 3 5} {extend xmb1 $k 0.5}
 hwire m2 $line(ibias) [gx xmk0 0] 77.8
 
-# right column: folded cascodes and the cascode bias diode, the sinks, and the pmos pair
+# folding cascodes, sinks and pmos pair
 set ym 8.5
 set line(vcn) 10.35
 set xfp 79.0
@@ -679,6 +681,7 @@ strap xmkm $ym {1} 0.3 $xfm
 strap xmkp [expr {$ym + 0.5}] {1} 0.3 $xfp
 strap xmkp [expr {$ym - 0.5}] {0} 0.3 {} 103.4
 
+# folding sinks, facing rows
 set yk1 14.61
 set yk2 20.0
 set line(ibias2) 17.3
@@ -709,6 +712,7 @@ vwire m1 [sx sink_lower 6] 0.5 22.57 0.23
 riser 77.8 [list $line(ibias) $line(ibias2)] 0.4
 hwire m2 $line(ibias2) 77.8 [gx sink_upper 2]
 
+# amplifier pair, common centroid ABBA between end dummies
 set ypair 31.6
 set line(sense) [expr {$ypair + 8.35}]
 set line(vcmref) [expr {$ypair + 8.85}]
@@ -740,7 +744,7 @@ rect nwell 77.95 23.4 103.05 40.0
 tap_band nsd nsc 78.2 23.9 78.61 39.5
 tap_band nsd nsc 102.39 23.9 102.8 39.5
 
-# amplifier pmos in the vdd well: tail source and the loads, nl diode-connected
+# amplifier tail and loads
 device xmat sky130_fd_pr__pfet_01v8_lvt 84.0 [expr {$yr1 + 0.2}] 4.4 1.75 1
 bar xmat 0 0
 stub xmat 0 $midline(vbp)
@@ -755,7 +759,7 @@ strap loads [expr {$yr1 - 1.1}] {1}
 strap loads [expr {$yr1 + 0.9}] {0} 0.3 {} 103.4
 strap loads [expr {$yr1 + 1.7}] {2} 0.3 75.4
 
-# risers between the nmos lines and the pmos lines
+# risers between nmos and pmos lines
 riser 71.4 [list $line(vdd) [expr {$ys - 1.1}]] 0.4
 riser 72.2 [list $line(lo) $midline(lo)] 0.4
 riser 73.0 [list $chan(lob) $line(lob) $midline(lob) $topline(lob)] 0.4
@@ -769,8 +773,8 @@ foreach {net x} {rtop 5.8 vbp 6.6 vbx 7.4 vcp 8.2 vcx 9.0} {
     set riserx($net) $x
 }
 
-# left risers: source drains to the cascodes, and the lines of the switch row to the arrays
-# the cascode straps carry 0.75 mA each, so nsa and nsb take two via2 there
+# left risers
+# nsa and nsb take two via2 at each cascode strap, 0.75 mA
 proc twin {x y} {
     via2 [expr {$x - 0.25}] $y
     via2 [expr {$x + 0.25}] $y
@@ -800,20 +804,20 @@ riser $riserx(vbx) [list $chan(vbx) $gateline(src1,vbx) $gateline(src3,vbx)] 0.4
 riser $riserx(vcp) [list $chan(vcp) $gateline(cas,vcp)] 0.4
 riser $riserx(vcx) [list $chan(vcx) $gateline(cas,vcx)] 0.4
 
-# top: 2 mA up the left edge, met3 DCCURRENTDENSITY 6.8 mA/um at 90 C (tech LEF), 1.2 um
+# top: 2 mA in 1.2 um met3, 8.2 mA at 6.8 mA/um
 vwire m3 $xtop [expr {$yup + 1.75}] [expr {$yc2 + $casy(top)}] 1.2
 foreach y [list $yc1 $yc2] {
     foreach dx {-0.5 0 0.5} {via2 [expr {$xtop + $dx}] [expr {$y + $casy(top)}]}
 }
 
-# right risers: the array gate lines to the bias and switch lines
+# right risers
 riser 90.5 [list $gateline(src3,vbp) $midline(vbp) $topline(vbp)] 0.4
 riser 91.3 [list $gateline(src3,vbx) $topline(vbx)] 0.4
 riser 77.7 [list $gateline(cas,vcp) $topline(vcp)] 0.4
 hwire m2 $topline(vcx) 70.3 73.5
 riser 70.3 [list $gateline(cas,vcx) $topline(vcx)] 0.4
 
-# vdd: 2.1 mA down the right edge, met3 1.0 um; each source row draws 0.5 mA, two via2 a row
+# vdd: 2.1 mA in 1 um met3 (6.8 mA), two via2 a source row
 set xvdd 101.7
 set yvdd {}
 foreach row {src1 src2 src3 src4} {lappend yvdd [expr {[lindex $srcrow($row) 0] + $strapy(vdd)}]}
@@ -821,20 +825,20 @@ lappend yvdd [expr {$yr1 - 1.1}] $topline(vdd)
 foreach y $yvdd {twin $xvdd $y}
 vwire m3 $xvdd [tcl::mathfunc::min {*}$yvdd] [tcl::mathfunc::max {*}$yvdd] 1.0
 
-# vdd well over the source array, the cascodes and the pmos bias
-# tap and li alone above the cascodes and the upper bias row, since the strips cross there
+# vdd well and taps
+# tap and li alone where strips cross
 proc tap_li {x1 y1 x2 y2} {
     rect nsd $x1 $y1 $x2 $y2
     rect li $x1 $y1 $x2 $y2
     rect nsc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
 }
-rect nwell 10.0 43.7 102.3 81.3
+rect nwell 10.0 43.7 102.3 77.3
 tap_band nsd nsc 10.4 44.0 101.91 44.41
-tap_band nsd nsc 101.5 44.0 101.91 81.01
+tap_band nsd nsc 101.5 44.0 101.91 77.01
 tap_band nsd nsc 80.5 65.2 80.91 69.0
 via1 80.705 [expr {$yr1 - 1.1}]
 tap_li 10.4 75.5 71.8 75.91
-tap_li 72.3 80.6 101.91 81.01
+tap_li 72.3 76.6 101.91 77.01
 for {set k 0} {$k <= 44} {incr k} {
     if {$k % 2 == 1 || $k == 0 || $k == 44} {extend src1 $k 44.2}
 }
@@ -842,17 +846,28 @@ foreach y $yvdd {
     if {$y < 80} {via1 101.705 $y}
 }
 
-# vss: substrate band under the bias row, joined to the spine
+# substrate band
 tap_band psd psc 0.0 0.2 104.0 0.8
 
-# vss bands of the bottom device joined past the row end
-foreach y {27.2 33.6} {
-    via1 70.3 $y
-    via2 70.3 $y
+# vss return of the bottom device
+# band 33.6 takes up to 2 mA: 0.6 um of m1 and an m2 overlay carry 1.7 mA each, the 1 um
+# met3 rail 6.8 mA, with six via1 and six via2 down to the rail
+hwire m2 33.6 22.5 70.6 0.6
+for {set x 23.0} {$x < 67.0} {set x [expr {$x + 1.0}]} {via1 $x 33.6}
+hwire m3 33.6 67.9 70.6 0.6
+foreach x {68.0 68.5 69.0 69.5 70.0 70.5} {
+    via1 $x 33.6
+    via2 $x 33.6
 }
-vwire m3 70.3 27.2 33.6 0.4
+foreach y {0.5 27.2} {
+    foreach x {69.6 70.1 70.6} {
+        via1 $x $y
+        via2 $x $y
+    }
+}
+vwire m3 70.3 0.7 33.6 1.0
 
-# compensation cap over the source array, where met3 is free
+# compensation cap over the source array
 load tx_drv_xcc
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 20 l 20}]
@@ -875,7 +890,7 @@ label_port ibias m2 76.0 $line(ibias)
 label_port vcmref m2 101.5 $line(vcmref)
 label_port lo m2 70.0 $line(lo)
 label_port vdd m3 $xvdd 60.0
-label_port vss m1 50.0 0.5
+label_port vss m3 70.3 15.0
 
 select top cell
 gds write tx_drv
