@@ -847,7 +847,7 @@ foreach y $yvdd {
 }
 
 # substrate band
-tap_band psd psc 0.0 0.2 104.0 0.8
+tap_band psd psc 0.0 0.2 103.4 0.8
 
 # vss return of the bottom device
 # band 33.6 takes up to 2 mA: 0.6 um of m1 and an m2 overlay carry 1.7 mA each, the 1 um
