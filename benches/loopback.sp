@@ -11,10 +11,11 @@ onda-rail loopback bench
 .param tstop={t0+(bits+lag_max+1)*tb}
 
 * the transmitter's clock rises 0.4 bit after the data edge. The lane's flip-flop takes the same
-* bench clock delayed by rdelay, one value a rate, kept at every corner. At tt, rxo changes 1.58 to
-* 1.63 ns after the transmitter's clock edge at 400 Mb/s and 1.56 to 1.66 ns at 600 Mb/s, so 0.36 ns
-* and 0.78 ns put the lane's clock edge about half a bit from them.
-.param rdelay={rate > 500e6 ? 0.78n : 0.36n}
+* bench clock delayed by rdelay, one value a rate, kept at every corner. At tt, with every leaf and
+* the kit's cells extracted, rxo changes 1.88 to 2.00 ns after the transmitter's clock edge at
+* 400 Mb/s and 1.87 to 2.01 ns at 600 Mb/s, so 0.69 ns and 1.1 ns put the lane's clock edge half a
+* bit from them.
+.param rdelay={rate > 500e6 ? 1.1n : 0.69n}
 
 .csparam supply={vdd} rate={rate} t0={t0} te={te} tstop={tstop}
 .csparam bits={bits} preamble={preamble} lag_min={lag_min} lag_max={lag_max}

@@ -14,7 +14,7 @@ onda-rail transmitter start-up bench
 .param tstop={t0+(bits+lag_max+1)*tb}
 
 * clocks as in the loopback bench at 400 Mb/s
-.param rdelay=0.36n
+.param rdelay=0.69n
 
 .csparam supply={vdd} rate={rate} t0={t0} te={te} tstop={tstop} ramp={ramp}
 .csparam bits={bits} preamble={preamble} lag_min={lag_min} lag_max={lag_max}
