@@ -468,3 +468,57 @@ The common mode into the bench's ideal 100 ohm follows the resistor corner of th
 the sign-off corners; the loop's phase margin at these corners, from ``tx_loop`` runs while the driver was
 sized, was 65 to 88 degrees.
 
+
+Drawing every leaf
+------------------
+
+``layout/rx_term.tcl``, ``layout/rx_buf.tcl``, ``layout/tx_pre.tcl`` and ``layout/tx_drv.tcl`` draw the
+remaining leaves in the style of the core. Each was brought to an LVS match and zero DRC errors with
+``signoff run signoff/CELL.toml --only drawn,drc,lvs,pex,goals`` before its row was run. The failures
+met on the way:
+
+- **Termination model.** Magic extracts the 5.73 um wide res_high_po as
+  ``sky130_fd_pr__res_high_po_5p73``, whose end resistance is about 68 ohm, so LVS did not match the
+  generic model of the schematic. The schematic names the 5p73 model, and 2.25 um per segment gives
+  100.1 ohm at tt. An operating point of the extracted rx_term at the five corners gives 84.5 ohm
+  (ss_cold), 98.6 ohm (sf_cold), 116.0 ohm (ss_hot) and 84.9 ohm (ff_cold), the span that the swing row
+  and the transmitter's common-mode budget already assume.
+- **ibias shorted to the substrate net in tx_drv.** The first LVS reported ``ibias`` and ``vss`` as one
+  net. The metal2 ``ibias`` line ran through a via2 of the ``vg`` riser, and the metal4 wire from the
+  compensation capacitor's top plate crossed the strip that the kit's generator draws to bring the
+  bottom plate (vss) up to metal4, so ``ibias``, ``vg`` and ``vss`` were joined. The line moved down
+  0.5 um, and the top-plate wire leaves the capacitor on its far side.
+- **Further opens and shorts in tx_drv.** The ``rbot`` riser's vias sat on the bottom device's ``bot``
+  straps, the ``lo`` inverter's pfet drain missed the ``lob`` line by 0.5 um, the end dummies of the
+  folding sinks had one strip floating and the sinks' tap bands reached vss only through the substrate.
+  Each was redrawn, and the tap bands have a metal1 strap to the vss band.
+- **Unused finger in the bottom device's row.** The row of part B has one finger beside the replica's
+  ``xmrbb`` that shares its drain, so it can never have drain, gate and source on one net and LVS keeps
+  it. The schematic lists it as ``xmrbz``, held off with its gate at vss.
+- **tx_drv over its area goal.** The drawn driver covers 8569 um2 against a goal of 3000 um2, after a
+  first drawing of 9025 um2 that was compacted without changing a device. The gate area alone is about
+  2040 um2 (the 164 source fingers 1011 um2, the cascodes 232 um2, the bottom devices and their replica
+  274 um2, the amplifier's pair 240 um2), and the 400 um2 compensation capacitor already sits over the
+  source array in metal3 and metal4. Diffusion, contact rows and the wide 2 mA straps put the smallest
+  floor plan at these sizes near 5000 um2, so the goal stays open in ``signoff/pending``.
+- **Wide straps for the 2 mA paths.** The kit's rule ``DCCURRENTDENSITY AVERAGE`` (at a junction
+  temperature of 90 C) allows 2.8 mA/um in metal1 and metal2 and 6.8 mA/um in metal3 and metal4. The
+  bridge straps are 3.4 um of metal2 (9.5 mA), the output joins 1.6 um of metal3, the top and bottom
+  risers and the vdd and vss rails 1.0 um to 1.2 um of metal3, each labelled with its rule in the script.
+
+The kit's flip-flops, clock buffer and load inverter are drawn by the kit. With ``parasitics = "c"`` and the
+kit's netlist as their schematic, sign-off extracts the kit's own layout of each and matches it by LVS
+before the benches run, so every cell in the lane configuration is simulated from an extracted layout.
+
+With every leaf and the kit's cells extracted, the full-swing loopback at ss_hot gave 8 errors in the
+start-up record and the ``lo`` loopback 16 errors. ``rxo`` changed 2.21 to 2.33 ns after the lane's clock
+edge and the next edge came at 2.5 ns, so the flip-flop's setup time was not met. The lane's clock phase
+had been put half a bit from ``rxo`` at tt on netlists with the transmitter and the flip-flops as
+schematics; extraction moved ``rxo`` at tt 0.3 ns later (1.88 to 2.00 ns after the transmitter's clock
+edge at 400 Mb/s, against 1.58 to 1.63 ns before). A run with the kit's cells as schematics, and one
+with rx_term and rx_buf as schematics, each gave 0 errors, so no one leaf caused it. The phase was chosen
+again at tt by the same rule on the fully extracted netlists: 0.69 ns at 400 Mb/s and 1.1 ns at
+600 Mb/s, in place of 0.36 ns and 0.78 ns. In the start-up records at 400 Mb/s, ``rxo`` then changes
+at least 0.50 ns before the lane's clock edge at ss_hot and at least 0.85 ns after it at ff_cold. At 600 Mb/s the corners' spread of the loop delay (1.2 ns) is most of a
+bit, so the phase chosen at tt gives 33 errors at ss_hot with ``lo`` low; that stretch row runs at tt
+alone.

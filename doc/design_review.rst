@@ -17,7 +17,7 @@ kit devices with Magic (findings R11 to R14).
 After release 3 the plan for the loopback transmitter and for drawing every leaf was reviewed by one
 reviewer who had the specification, the plan, the tool notes, the reference paper and the built lane, and
 who worked by hand calculation and one single-device operating point of the kit's nfet_01v8 (findings T1 to
-T6). T6 belongs to the drawing of every leaf, which is not built yet.
+T6). T6 belongs to the drawing of every leaf.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,7 @@ T6). T6 belongs to the drawing of every leaf, which is not built yet.
      - A drawn rx_term extracts as the ``res_high_po_5p73`` model with about 68 ohm of end resistance, so
        LVS fails against the generic model and the termination spans about 78 to 117 ohm.
      - minor
-     - Not built yet: rx_term is still drawn by no script. When it is, its schematic names the 5p73
-       model with the length that keeps 100 ohm at tt.
-     - open in ``signoff/pending`` under ``extracted``; LVS of rx_term and the ``swing`` row once it is
-       drawn
+     - rx_term's schematic names the 5p73 model at l = 2.25 um, 100.1 ohm at tt and 84.5 to 116.0 ohm
+       over the five corners for the extracted layout, the span that the common-mode budget assumes.
+     - LVS of rx_term (``signoff/rx_term.toml``); the ``swing`` row at every corner with every leaf
+       extracted (``signoff/onda_rail.toml``)
