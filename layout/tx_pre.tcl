@@ -234,7 +234,7 @@ proc path {s p} {
         1.2 x${own}1 0.84 0.42 input first$own \
         2.4 x${own}1x 0.42 0.42 first$other first$own \
         3.6 x${own}2 2.5 1 first$own second$own \
-        4.8 x${own}2x 0.42 0.42 second$other second$own]
+        4.8 x${own}2x 0.84 0.84 second$other second$own]
     foreach {distance name wp wn in out} $stages {
         set x [expr {$s * $distance}]
         pmos ${name}p $x $wp 1 $flip
