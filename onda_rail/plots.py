@@ -103,6 +103,8 @@ def run_caption(folder):
     caption = f"signoff run {path}" if path else f"signoff run {report['name']}"
 
     cells = extracted_cells(folder)
+    if cells and not list((folder / "netlists").glob("*.schematic.spice")):
+        return f"{caption}, every leaf and every kit cell extracted"
     if cells:
         names = ", ".join(cells[:-1]) + " and " + cells[-1] if len(cells) > 1 else cells[0]
         return f"{caption}, {names} extracted, the other leaves simulated as schematics"

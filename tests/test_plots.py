@@ -144,3 +144,16 @@ def test_transmitter_eye(tmp_path):
         plots.plot_differential_eye(run, "tx_tran", "ss_hot", "termp", "termn", "title", path)
     with pytest.raises(Exception, match="v\\(inp\\)"):
         plots.plot_differential_eye(run, "tx_tran", "tt", "inp", "inn", "title", path)
+
+
+def test_caption_names_the_extracted_cells(tmp_path):
+    caption = plots.run_caption(run_folder(tmp_path))
+    assert caption.endswith("rx_input extracted, the other leaves simulated as schematics")
+
+
+def test_caption_when_every_cell_is_extracted(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "netlists" / "rx_buf.schematic.spice").unlink()
+    (folder / "netlists" / "sky130_fd_sc_hd__dfxtp_1.spice").write_text("")
+    caption = plots.run_caption(folder)
+    assert caption == "signoff run signoff/onda_rail.toml, every leaf and every kit cell extracted"
