@@ -522,3 +522,20 @@ again at tt by the same rule on the fully extracted netlists: 0.69 ns at 400 Mb/
 at least 0.50 ns before the lane's clock edge at ss_hot and at least 0.85 ns after it at ff_cold. At 600 Mb/s the corners' spread of the loop delay (1.2 ns) is most of a
 bit, so the phase chosen at tt gives 33 errors at ss_hot with ``lo`` low; that stretch row runs at tt
 alone.
+
+The first clean-clone run with every leaf extracted missed ``tx_ripple`` at ss_cold with 53.9 mV (limit
+50 mV). Runs of ``tx_tran`` at ss_cold with one leaf at a time as its schematic gave 51.7 mV with tx_drv
+as schematic, 54.3 mV with the kit's cells as schematics and 27.7 mV with tx_pre as schematic, so the
+drawn pre-driver caused it. Its wiring slowed the drives to 121 ps and 130 ps (20% to 80%, against
+108 ps and 114 ps), and the path to ``a``, which has one more inverter, fell behind: ``a`` and ``ab``
+crossed at 1.04 to 1.08 V when ``a`` rose and 1.14 V when it fell, below the level where both upper
+switches still carry the source current. On the extracted netlist, twice the width in the second
+stage's cross-coupled pair (0.84 um) gave 23.9 mV, twice the width in the first stage's pair 33.3 mV,
+both 20.2 mV, and a stronger input inverter 40.9 mV. The second-stage pair is now 0.84 um in the
+schematic and the layout script, and ``tx_tran`` gives 23 to 37 mV of ripple over the five corners (worst
+sf_cold) and 3.996 mW at tt.
+
+The same run failed the planted fault ``tx_amp_inputs_swapped``: it patched only the schematic, so LVS of
+the drawn tx_drv no longer matched, the extracted nets kept their layout names and ``tx_loop`` found no
+``sense`` node to drive. The patch now exchanges the pair's gate connections in the layout script as
+well, and the fault rebuilds tx_drv's layout, so LVS matches and ``tx_loop`` reads -180 degrees.
