@@ -1,5 +1,5 @@
 onda-rail SLVS-400 receiver lane and loopback transmitter
-========================================================
+=========================================================
 
 onda-rail receives SLVS-400 data at 400 Mb/s on SKY130 1.8 V devices, at any input common mode from
 0.1 V to 0.3 V below the supply. A 100 ohm res_high_po termination feeds a complementary input stage.
@@ -13,11 +13,12 @@ A replica-biased H-bridge transmitter on the same devices loops back into the la
 be tested with PRBS data on chip (see Loopback transmitter).
 
 Every figure in this document comes from one run of ``signoff run signoff/onda_rail.toml`` made by
-``.ci/run`` in a clean clone on 2026-12-24, with rx_input and rx_sum drawn and simulated from their
-extracted netlists (devices and wiring capacitance) and rx_term, rx_buf, the transmitter's leaves and
-the flip-flops simulated as schematics. Rows marked "model" come from the lane model fitted in that run, the others from ngspice
-transients of the lane. The offset sigma is a mismatch figure of the schematics and layouts as
-simulated, over 30 fixed-seed samples.
+``.ci/run`` in a clean clone on 2026-12-24. In that run every leaf of the receiver and the transmitter
+(rx_term, rx_input, rx_sum, rx_buf, tx_pre and tx_drv) and the kit's cells (sky130_fd_sc_hd__dfxtp_1,
+clkbuf_1 and inv_2) are simulated from their extracted layouts, with devices and wiring capacitance
+but no wire resistance. Rows marked "model" come from the lane model fitted in that run, the others
+from ngspice runs of the lane and the transmitter. The offset sigma is a mismatch figure of the
+extracted netlists over 30 fixed-seed samples.
 
 Block diagram
 -------------
@@ -80,7 +81,7 @@ Operating conditions
    * - Input swing at the pins
      - 100 mV peak-to-peak differential
    * - Data rate
-     - 400 Mb/s (600 Mb/s met at tt as a stretch figure)
+     - 400 Mb/s (stretch figures: 600 Mb/s met at tt, 1 Gb/s met at every corner)
    * - Input source, each leg
      - 50 ohm with 100 ps edges, 2 nH bond wire, 0.5 pF pad to vss
    * - Bias
@@ -111,47 +112,47 @@ is given with its corner.
      - 0
      - 0
      - every corner
-     - transistors, extracted core
+     - transistors, extracted
    * - PRBS7 errors, 100 mV, common mode 0.3 V to 1.2 V in 0.1 V steps, vdd - 0.5 V and vdd - 0.4 V
      - 0
      - 0
      - every corner
-     - transistors, extracted core
+     - transistors, extracted
    * - Delay spread over those four common modes, 200 mV step
      - 300 ps
-     - 89 ps
+     - 84 ps
      - ss_hot
-     - transistors, extracted core
+     - transistors, extracted
    * - Delay spread, 0.1 V to vdd - 0.3 V in 50 mV steps, 200 mV step
      - 300 ps
-     - 91 ps
+     - 85 ps
      - ss_hot
-     - transistors, extracted core
+     - transistors, extracted
    * - Duty cycle of rxo, 200 MHz clock pattern, 100 mV, 0.2 V
      - 45% to 55%
-     - 51.7%
+     - 51.8%
      - ss_hot
-     - transistors, extracted core
+     - transistors, extracted
    * - Input offset sigma, untrimmed, 30 samples
      - 5 mV
-     - 3.42 mV at 0.2 V, 2.63 mV at 1.2 V
+     - 3.66 mV at 0.2 V, 2.71 mV at 1.2 V
      - tt
-     - mismatch, extracted core
+     - mismatch, extracted
    * - Supply power, PRBS7 at 400 Mb/s, bias included
      - 1.8 mW
-     - 1.20 mW
+     - 1.22 mW
      - tt, 0.1 V
-     - transistors, extracted core
+     - transistors, extracted
    * - Received swing at the pins for 100 mV data
      - at least 98 mV
      - 100 mV
      - every corner
-     - transistors, extracted core
+     - transistors, extracted
    * - Phase margin of the transimpedance loop
      - at least 45 degrees
      - 79.2 degrees
      - sf_cold, vdd - 0.3 V
-     - transistors, extracted core
+     - transistors, extracted
    * - PRBS15 errors, 400 Mb/s, 100 mV, +15 mV (3 sigma) offset, 32767 bits at each of the four
        common modes and the slowest one of the model's own sweep
      - 0
@@ -167,12 +168,18 @@ is given with its corner.
      - 0
      - 0
      - tt
-     - transistors, extracted core
+     - transistors, extracted
+   * - PRBS7 errors at 1 Gb/s, 100 mV, common mode 0.1, 0.2, 0.9 V and vdd - 0.3 V, one sampling
+       phase 1.25 ns after the source's bit boundary, chosen at tt and 0.2 V (stretch)
+     - 0
+     - 0
+     - every corner
+     - transistors, extracted
 
-Propagation delay from the pin crossing to rxo, 200 mV step, is 675 ps to 742 ps at tt and 882 ps to
-983 ps at ss_hot over the four common modes. With 100 mV data and +15 mV of offset at 0.2 V the lane's
-edges are no longer alike: at tt a rising edge (-35 mV to +65 mV at the pins) takes 542 ps to 558 ps and
-a falling edge (+65 mV to -35 mV) 898 ps to 956 ps, the longer ones one bit after the edge before.
+Propagation delay from the pin crossing to rxo, 200 mV step, is 709 ps to 771 ps at tt and 923 ps to
+1023 ps at ss_hot over the four common modes. With 100 mV data and +15 mV of offset at 0.2 V the lane's
+edges are no longer alike. At tt a rising edge (-35 mV to +65 mV at the pins) takes 580 ps to 597 ps and
+a falling edge (+65 mV to -35 mV) 941 ps to 1000 ps, the longer ones one bit after the edge before.
 
 Input-referred noise
 --------------------
@@ -190,23 +197,23 @@ integrated from 1 kHz to 1 GHz and referred to the pins by the low-frequency gai
      - 1.2 V common mode
      - rms jitter, 100 mV data
    * - tt
-     - 583 uV
-     - 352 uV
-     - 0.59 ps
+     - 579 uV
+     - 350 uV
+     - 0.58 ps
    * - ss_cold
-     - 493 uV
-     - 302 uV
-     - 0.50 ps
+     - 487 uV
+     - 298 uV
+     - 0.49 ps
    * - sf_cold
-     - 488 uV
-     - 306 uV
+     - 482 uV
+     - 303 uV
      - 0.49 ps
    * - ss_hot
-     - 612 uV
-     - 398 uV
-     - 0.61 ps
+     - 602 uV
+     - 393 uV
+     - 0.60 ps
    * - ff_cold
-     - 530 uV
+     - 529 uV
      - 347 uV
      - 0.54 ps
 
@@ -234,7 +241,7 @@ Input offset of the 30 mismatch samples at 0.2 V and 1.2 V:
 Total transconductance of the two input pairs against common mode at tt and sf_cold, from the gm bench,
 which runs in the same sign-off run for the ``gm_variation`` row (36% to 49% over the corners). The
 switch holds the tail current constant, and the transconductance rises by about half where the NMOS
-pair takes over (0.81 mS to 1.25 mS at tt, 0.89 mS to 1.34 mS at sf_cold):
+pair takes over (0.81 mS to 1.25 mS at tt, 0.89 mS to 1.33 mS at sf_cold):
 
 .. image:: gm_vs_cm.png
 
@@ -283,47 +290,47 @@ return.
      - 0.537
      - 0.459
    * - Capacitance at each pin, pad included
+     - 831 fF
+     - 816 fF
+     - 819 fF
+     - 837 fF
      - 827 fF
-     - 812 fF
-     - 815 fF
-     - 834 fF
-     - 823 fF
    * - Front end, rising offset edge (-35 to +65 mV)
-     - 399 ps
-     - 470 ps
-     - 453 ps
-     - 521 ps
-     - 325 ps
+     - 405 ps
+     - 477 ps
+     - 458 ps
+     - 527 ps
+     - 330 ps
    * - Front end, falling offset edge (+65 to -35 mV)
-     - 723 ps
-     - 754 ps
-     - 695 ps
-     - 896 ps
-     - 635 ps
+     - 726 ps
+     - 757 ps
+     - 697 ps
+     - 900 ps
+     - 638 ps
    * - Pin to rxo, rising and falling offset edge
-     - 542 ps, 911 ps
-     - 722 ps, 1046 ps
-     - 639 ps, 903 ps
-     - 721 ps, 1167 ps
-     - 428 ps, 762 ps
+     - 580 ps, 955 ps
+     - 781 ps, 1110 ps
+     - 685 ps, 950 ps
+     - 769 ps, 1227 ps
+     - 458 ps, 796 ps
    * - Clock path, source edge to clk
-     - 108 ps
-     - 135 ps
-     - 122 ps
-     - 131 ps
-     - 92 ps
+     - 133 ps
+     - 175 ps
+     - 157 ps
+     - 167 ps
+     - 111 ps
    * - Flip-flop setup and hold, rising data
-     - 30 ps, -20 ps
-     - 40 ps, -30 ps
-     - 19 ps, -9 ps
-     - 45 ps, -35 ps
-     - 18 ps, -8 ps
+     - 32 ps, -22 ps
+     - 53 ps, -43 ps
+     - 27 ps, -17 ps
+     - 65 ps, -55 ps
+     - 25 ps, -15 ps
    * - Flip-flop setup and hold, falling data
-     - 52 ps, -42 ps
-     - 106 ps, -95 ps
-     - 120 ps, -111 ps
-     - 89 ps, -79 ps
-     - 42 ps, -33 ps
+     - 68 ps, -58 ps
+     - 134 ps, -124 ps
+     - 176 ps, -165 ps
+     - 121 ps, -111 ps
+     - 48 ps, -38 ps
    * - Slowest common mode of the sweep
      - 0.85 V
      - 0.55 V
@@ -331,22 +338,22 @@ return.
      - 0.65 V
      - 1.05 V
    * - Least timing margin to the flip-flop window, PRBS15
-     - 936 ps
-     - 760 ps
-     - 884 ps
-     - 654 ps
-     - 968 ps
+     - 901 ps
+     - 704 ps
+     - 817 ps
+     - 597 ps
+     - 985 ps
    * - CPU time of the model bench
-     - 208 s
-     - 152 s
-     - 152 s
-     - 152 s
-     - 159 s
+     - 172 s
+     - 134 s
+     - 133 s
+     - 128 s
+     - 139 s
 
 The least timing margin is taken over the five common modes. At tt the worst edge error against the
-whole-lane transient is 1.9%, on the falling 200 mV step (model 688 ps, transistors 675 ps). On the
-offset record the rising edges (542 ps to 558 ps) agree within 0.3% and the falling edges (898 ps to
-956 ps) within 1.4%.
+whole-lane transient is 1.9%, on the falling 200 mV step (model 722 ps, transistors 709 ps). On the
+offset record the rising edges (580 ps to 597 ps) agree within 0.4% and the falling edges (941 ps to
+1000 ps) within 1.6%.
 
 Loopback transmitter
 --------------------
@@ -369,10 +376,12 @@ amplifier reads the lowest quarter of the replica's lower half, which gives the 
 1/10 of the bridge current. A first cut, with a 1/40 replica in both modes and shorter source fingers,
 had 15 mV of common-mode sigma with ``lo`` high.
 
-The pre-driver makes ``a`` and ``ab`` from the flip-flop's output through two matched paths joined by
-weak cross-coupled inverters. Each output's pull-down turns on later than the other output's pull-up,
-so the two drives cross at 1.09 to 1.33 V, where both upper switches still carry the source current and
-the common mode holds through an edge. Part of each pull-down is driven through a low-threshold
+The pre-driver makes ``a`` and ``ab`` from the flip-flop's output through two matched paths, joined
+after the first and the second stage by cross-coupled inverters weaker than the stage they join. The
+second pair is twice as wide as the first (0.84 um against 0.42 um), because a narrower pair did not
+hold the crossing of the two drives together once the drawn wiring was added. Each output's pull-down
+turns on later than the other output's pull-up, so the two drives cross where both upper switches
+still carry the source current and the common mode holds through an edge. Part of each pull-down is driven through a low-threshold
 follower, so the crossing follows the nfet threshold and the supply.
 
 ::
@@ -413,7 +422,7 @@ sky130_fd_sc_hd__clkbuf_1). The transmitter's own benches load each output with 
 bond wire and then an ideal 100 ohm termination between the legs. The loopback channel runs each leg
 through a 0.5 pF pad and a 2 nH bond wire, a 50 ohm board line of 0.3 ns (ten LC sections), and the
 lane's own 2 nH bond wire and 0.5 pF pad; the lane's res_high_po termination is the only one. The lane's
-flip-flop takes the transmitter's bench clock delayed by 0.36 ns at 400 Mb/s and 0.78 ns at 600 Mb/s.
+flip-flop takes the transmitter's bench clock delayed by 0.69 ns at 400 Mb/s and 1.1 ns at 600 Mb/s.
 
 .. list-table:: Transmitter characteristics
    :header-rows: 1
@@ -432,39 +441,39 @@ flip-flop takes the transmitter's bench clock delayed by 0.36 ns at 400 Mb/s and
      - ss_hot
    * - Output common mode into 100 ohm, both data states and modes
      - 170 mV to 230 mV
-     - 183.2 mV (215.5 mV at the other end)
+     - 183.3 mV (215.5 mV at the other end)
      - ss_hot (ss_cold), ``lo`` low
    * - Output common-mode sigma, 30 fixed-seed samples
      - none
-     - 1.79 mV with ``lo`` low, 2.71 mV with ``lo`` high
+     - 2.15 mV with ``lo`` low, 2.41 mV with ``lo`` high
      - tt
    * - Phase margin of the common-mode loop
      - at least 45 degrees
-     - 60.5 degrees
+     - 58.2 degrees
      - ff_cold, ``lo`` high
    * - 20% to 80% transition across 100 ohm, PRBS7 at 400 Mb/s
      - at most 250 ps
-     - 75 ps
+     - 84 ps
      - ss_hot
    * - Common-mode ripple peak-to-peak, PRBS7 at 400 Mb/s
      - at most 50 mV
-     - 34.9 mV
+     - 36.8 mV
      - sf_cold
    * - Common-mode dip and spike
      - none
-     - 30.5 mV and 7.8 mV
-     - ss_hot and sf_cold
+     - 29.2 mV and 8.1 mV
+     - ff_cold and sf_cold
    * - Supply power, PRBS7 at 400 Mb/s, bias, replica, pre-driver and flip-flop included
      - at most 4.4 mW (goal 4.0 mW)
-     - 3.94 mW
+     - 3.996 mW
      - tt
    * - Common mode once settled after a 0 to vdd ramp in 1 us
      - 170 mV to 230 mV
-     - 187.7 mV
+     - 186.6 mV
      - ss_hot
    * - Settling of the common mode to within 10 mV after the ramp
      - none
-     - 315 ns
+     - 355 ns
      - ss_hot
    * - Loopback PRBS7 errors, 400 Mb/s, 127 bits, full swing after the ramp and ``lo`` high
      - 0
@@ -494,45 +503,46 @@ high, as the termination moves, and 398 mV at full swing (tt, 600 Mb/s).
    * - tt
      - 199.3, 49.9
      - 200.3, 200.4
-     - 83.1, 71.3
-     - 68
-     - 30.9
-     - 75
+     - 82.5, 69.8
+     - 76
+     - 28.7
+     - 112.5
    * - ss_cold
      - 197.8, 49.5
      - 215.5, 204.7
-     - 76.0, 63.1
-     - 63
-     - 27.0
-     - 233
+     - 74.8, 60.4
+     - 72
+     - 23.5
+     - 302.5
    * - sf_cold
      - 198.1, 49.6
      - 201.4, 201.0
-     - 79.5, 63.8
-     - 72
-     - 34.9
-     - 120
+     - 78.7, 61.4
+     - 84
+     - 36.8
+     - 167.5
    * - ss_hot
      - 197.8, 49.5
-     - 183.2, 196.7
-     - 89.7, 79.2
-     - 75
-     - 33.7
-     - 315
+     - 183.3, 196.7
+     - 89.5, 78.2
+     - 84
+     - 30.4
+     - 355
    * - ff_cold
      - 200.1, 50.0
      - 212.1, 203.0
-     - 73.2, 60.5
-     - 70
-     - 32.0
-     - 0
+     - 72.1, 58.2
+     - 81
+     - 34.4
+     - 35
 
-Supply current at tt: bridge 1.99 mA, replica 50 uA, error amplifier and bias 52 uA (``ibias``
-included), pre-driver 88 uA and flip-flop 7 uA at 400 Mb/s, 2.19 mA (3.94 mW) in all. With ``lo`` high
-the driver draws 0.60 mA.
+At tt with PRBS7 at 400 Mb/s the transmitter draws 3.996 mW from the 1.8 V supply. This total includes
+the bridge, the replica, the error amplifier and its bias with ``ibias``, the pre-driver and the
+flip-flop. At the dc operating point of the tx_dc bench (tt) the driver and its bias draw 2.09 mA
+with ``lo`` low and 0.60 mA with ``lo`` high.
 
 Transmitter output across 100 ohm at tt, from the tx_tran bench, and the loopback at the lane's pins at
-tt after the supply ramp, from the tx_startup bench (extracted lane core):
+tt after the supply ramp, from the tx_startup bench (extracted layouts):
 
 .. image:: tx_eye.png
 
@@ -544,16 +554,70 @@ driver, which is a current source and does not terminate the line's reflection.
 Layout
 ------
 
-rx_input (1626 um2) and rx_sum (2042 um2) are drawn by Magic Tcl scripts from the kit's device
-generators. In the runs of ``signoff/rx_input.toml`` and ``signoff/rx_sum.toml`` made by the same
-``.ci/run``, both pass Magic's DRC and the kit's KLayout deck with no violation and match their
-schematics in LVS. The input pairs are common-centroid in two-finger units with dummies at every row end, the PMOS
-pair and the current switch share an n-well at their common source, and guard rings separate the NMOS
-and PMOS groups.
+All six leaves are drawn by Magic Tcl scripts (``layout/*.tcl``) from the kit's device generators. Each
+leaf has its own analog configuration (``signoff/LEAF.toml``), and in the runs of these made by the same
+``.ci/run`` every leaf passes Magic's DRC and the kit's KLayout deck with no violation and matches its
+schematic in LVS. The wiring capacitance is the total extracted from the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Area (um2)
+     - Area goal (um2)
+     - Wiring capacitance (fF)
+   * - rx_term
+     - 109
+     - 150
+     - 6.9
+   * - rx_input
+     - 1626
+     - 2500
+     - 254
+   * - rx_sum
+     - 2042
+     - 3500
+     - 264
+   * - rx_buf
+     - 47
+     - 100
+     - 8.6
+   * - tx_pre
+     - 262
+     - 300
+     - 60.0
+   * - tx_drv
+     - 8569
+     - 3000
+     - 1724
+
+tx_drv is over its area goal, which stands open in ``signoff/pending``. The 164 source fingers needed
+for the replica's match, their cascodes, the bottom devices and the amplifier pair put the smallest
+floor plan near 5000 um2 at these sizes.
+
+In rx_input and rx_sum the input pairs are common-centroid in two-finger units with dummies at every
+row end, the PMOS pair and the current switch share an n-well at their common source, and guard rings
+separate the NMOS and PMOS groups. rx_term places its two 5p73 res_high_po segments side by side in one
+p-tap ring, symmetric about the axis between inp and inn. The first inverter of rx_buf is drawn as
+rx_sum's output inverter. tx_pre mirrors its two drive paths about the input inverter.
+
+In tx_drv the four switches are mirrored about the bridge's axis. The source fingers and the replica's
+fingers are interdigitated 40:1 with the replica in the centre and dummies at the ends, and the bottom
+device and its replica are placed the same way. The amplifier's input pair is common-centroid (ABBA
+with end dummies), and the two halves of the replica load are placed side by side. The 2 mA paths are
+sized by the kit's DCCURRENTDENSITY AVERAGE rule (2.8 mA/um in met1 and met2, 6.8 mA/um in met3 and
+met4), which gives 3.4 um met2 straps in the bridge.
+
+.. image:: rx_term.png
 
 .. image:: rx_input.png
 
 .. image:: rx_sum.png
 
-Both pictures are written by ``make pictures`` from the GDS that ``make layout`` draws. rx_term, rx_buf,
-tx_pre and tx_drv are not drawn yet.
+.. image:: rx_buf.png
+
+.. image:: tx_pre.png
+
+.. image:: tx_drv.png
+
+Every picture is written by ``make pictures`` from the GDS that ``make layout`` draws.
