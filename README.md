@@ -189,9 +189,11 @@ runs with their five planted faults, every leaf and kit cell extracted in `signo
 model bench and the transmitter's benches at every corner) took 1691 s of wall time and 174 minutes of
 CPU time (10325 s user and 107 s system) on this machine with 8 cores on 2026-12-24, of which the spec
 check of `signoff/onda_rail.toml` took 1449 s and its three faults 126 s. That leaves 16 of the 190 CPU
-minutes free. Within CI's 120 minutes a machine with 2 cores has about 87 minutes of wall time for 174
-CPU minutes; it has not been run on one. The run before it, with only rx_input and rx_sum extracted,
-took 164 CPU minutes. In the run above the model bench took 172 s of one core at tt and 128 s to 139 s at
+minutes free. A last clean-clone run, after commits that changed only documents, the plots, the
+plots' caption and its test, gave the same figures in every row and took 1648 s and 165 CPU minutes (9788 s user and 106 s system).
+Within CI's 120 minutes a machine with 2 cores has about 87 minutes of wall time for 174 CPU minutes; it
+has not been run on one. The last clean-clone run with only rx_input and rx_sum extracted took
+164 CPU minutes. In the run above the model bench took 172 s of one core at tt and 128 s to 139 s at
 the other corners.
 
 Extraction writes one device per finger, so the extracted tx_drv holds 547 devices in place of the
