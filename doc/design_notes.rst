@@ -518,8 +518,9 @@ schematics; extraction moved ``rxo`` at tt 0.3 ns later (1.88 to 2.00 ns after t
 edge at 400 Mb/s, against 1.58 to 1.63 ns before). A run with the kit's cells as schematics, and one
 with rx_term and rx_buf as schematics, each gave 0 errors, so no one leaf caused it. The phase was chosen
 again at tt by the same rule on the fully extracted netlists: 0.69 ns at 400 Mb/s and 1.1 ns at
-600 Mb/s, in place of 0.36 ns and 0.78 ns. In the start-up records at 400 Mb/s, ``rxo`` then changes
-at least 0.50 ns before the lane's clock edge at ss_hot and at least 0.85 ns after it at ff_cold. At 600 Mb/s the corners' spread of the loop delay (1.2 ns) is most of a
+600 Mb/s, in place of 0.36 ns and 0.78 ns. ``rxo`` does not depend on the lane's clock, so the start-up
+records made with the old phase place it at least 0.50 ns before the new clock edge at ss_hot and at
+least 0.85 ns after it at ff_cold (400 Mb/s). At 600 Mb/s the corners' spread of the loop delay (1.2 ns) is most of a
 bit, so the phase chosen at tt gives 33 errors at ss_hot with ``lo`` low; that stretch row runs at tt
 alone.
 
