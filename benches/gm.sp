@@ -31,7 +31,7 @@ vfnp fnp fnp_in 0
 vfnn fnn fnn_in 0
 vfpp fpp fpp_in 0
 vfpn fpn fpn_in 0
-xsum fnp fnn fpp fpn out ibias vbp vref vdd 0 rx_sum
+xsum fnp fnn fpp fpn out ibias vdd vbp vref vdd 0 rx_sum
 xbuf out rxo vdd 0 rx_buf
 
 .control

@@ -30,7 +30,7 @@ xlegn srcn inn pad_leg
 
 * clock and lane
 xclock clk vbench clock_path period={clock_period} delay={clock_delay} high={clock_high}
-xlane inp inn ibias clk rxo dout vdd 0 rx_lane
+xlane inp inn ibias clk vdd rxo dout vdd 0 rx_lane
 xload dout vbench dout_load
 
 .control

@@ -24,7 +24,7 @@ xlegn srcn inn pad_leg
 
 * clock held low, lane and load
 xclock clk vbench clock_path high=0
-xlane inp inn ibias clk rxo dout vdd 0 rx_lane
+xlane inp inn ibias clk vdd rxo dout vdd 0 rx_lane
 xload dout vbench dout_load
 
 .control

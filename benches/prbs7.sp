@@ -43,7 +43,7 @@ xlegn srcn inn pad_leg
 
 * clock and lane
 xclock clk vbench clock_path period={tb} delay={t0+tphase}
-xlane inp inn ibias clk rxo dout vdd 0 rx_lane
+xlane inp inn ibias clk vdd rxo dout vdd 0 rx_lane
 xload dout vbench dout_load
 
 .control

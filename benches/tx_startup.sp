@@ -36,7 +36,7 @@ xtx din tclk lo txbias vcmref outp outn vdd 0 tx_lane
 xlegp outp inp loop_leg
 xlegn outn inn loop_leg
 xrxclock rclk vbench clock_path period={tb} delay={0.4*tb+rdelay}
-xlane inp inn rxbias rclk rxo dout vdd 0 rx_lane
+xlane inp inn rxbias rclk vdd rxo dout vdd 0 rx_lane
 xload dout vbench dout_load
 
 .control

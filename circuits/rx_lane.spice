@@ -1,9 +1,9 @@
 * onda-rail receiver lane
-.subckt rx_lane inp inn ibias clk rxo dout vdd vss
+.subckt rx_lane inp inn ibias clk en rxo dout vdd vss
 
 xterm inp inn vss rx_term
 xinput inp inn fnp fnn fpp fpn vbp vref vdd vss rx_input
-xsum fnp fnn fpp fpn out ibias vbp vref vdd vss rx_sum
+xsum fnp fnn fpp fpn out ibias en vbp vref vdd vss rx_sum
 xbuf out rxo vdd vss rx_buf
 xflop clk rxo vss vss vdd vdd dout sky130_fd_sc_hd__dfxtp_1
 

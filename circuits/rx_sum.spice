@@ -1,5 +1,5 @@
 * onda-rail folded summing stage and bias master
-.subckt rx_sum fnp fnn fpp fpn out ibias vbp vref vdd vss
+.subckt rx_sum fnp fnn fpp fpn out ibias en vbp vref vdd vss
 
 * master diode
 xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the bench
@@ -46,7 +46,21 @@ xmcn2 sum vcn fpp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=2.9 as=4.35
 xrf sum out vss sky130_fd_pr__res_high_po_0p35 l=8.96 $ about 10 kohm (10.7 at tt): a gain of 10 ahead of the inverter offsets, loop crossover near 0.85 GHz at tt
 
 * class-ab output stage
-xmop out sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold: both devices conduct at 1.62 V, ss
+xmoe op enb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ opens the upper leg with en low; 32 um moves the trip point by 2.5 to 6 mV and rx_buf's copy with it
+xmop out sum op vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold: both devices conduct at 1.62 V, ss
 xmon out sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip point near 0.95 V at tt with xmop
+
+* power-down
+* with en low every bias line is parked at its off rail, and sum and out both sit at vss,
+* so xrf carries nothing; the reference keeps flowing and goes to vss through xmsi
+xmip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmin enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsi ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ takes the 10 uA at about 20 mV, far below the mirrors' threshold
+xmpb vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nothing fights it once ibias is off
+xmpc vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpr vref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnc vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmns sum enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmno out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends rx_sum
