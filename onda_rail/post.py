@@ -7,9 +7,10 @@ import sys
 import numpy as np
 
 from onda_rail import measure
-from onda_rail.checker import CheckerError, check_bits
+from onda_rail.checker import CheckerError, check_bits, lock_lag, received_by_bit, sample_bits
 from onda_rail.prbs import prbs
 from onda_rail.rawfile import RawFileError, read_raw, require
+from onda_rail.stimulus import tx_startup_bits
 
 PLAN_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -26,8 +27,11 @@ PLAN_KEYS = {
     "tx_tran": TRANSMITTER_KEYS + BIT_KEYS,
     "tx_startup": TRANSMITTER_KEYS + CHECKER_KEYS + ("ramp", "vcmref"),
     "loopback": TRANSMITTER_KEYS + CHECKER_KEYS,
+    "rx_wake": RECEIVER_KEYS + ("rate", "te", "lead_bits", "wake", "en_at", "off_from", "count_from",
+                                "bits", "lock", "lag_min", "lag_max"),
 }
-INTEGER_KEYS = ("bits", "preamble", "order", "lag_min", "lag_max", "segments", "periods")
+INTEGER_KEYS = ("bits", "preamble", "order", "lag_min", "lag_max", "segments", "periods", "lead_bits",
+                "wake", "lock")
 
 
 class PlanError(Exception):
@@ -282,6 +286,64 @@ def post_loopback(plan, raw):
     figure("cm_mv", common * 1e3)
 
 
+# receiver power-down
+
+def post_rx_wake(plan, raw):
+    time, vectors = read_raw(raw, plan["tstop"])
+    enable, clock, data, output, current = require(
+        vectors, "v(en)", "v(clk)", "v(dout)", "v(rxo)", "i(vdd)"
+    )
+    off_from, en_at = plan["off_from"], plan["en_at"]
+    current = measure.time_mean(time, -current, off_from, en_at)
+    highest = float(np.max(measure.window_samples(time, output, off_from, en_at)))
+    figure("off_current_ua", current * 1e6)
+    figure("off_rxo_v", highest)
+    if not plan["wake"]:
+        return
+
+    # bit k of the stimulus starts at k * tb; the lag is locked on the lock bits before the count
+    tb = 1.0 / plan["rate"]
+    sent = tx_startup_bits(plan["lead_bits"])
+    first = math.ceil(plan["count_from"] / tb - 1e-6)
+    count = plan["bits"]
+    if first + count > len(sent):
+        raise ValueError(f"the stimulus holds {len(sent)} bits, {first + count} are needed")
+    index, received = sample_bits(time, clock, data, plan["vdd"], 0.0, tb)
+    start = first - plan["lock"]
+    lag, mismatches = lock_lag(index - start, received, sent[start:], plan["lock"],
+                               plan["lag_min"], plan["lag_max"])
+    if mismatches:
+        note("rx_wake", f"{mismatches} lock bits differ at the locked lag")
+    found = received_by_bit(index - start, received, lag, plan["lock"], count)
+    if len(found) < count:
+        raise CheckerError(f"only {len(found)} of {count} counted bits were sampled at lag {lag}")
+    errors = sum(1 for n, bit in found.items() if bit != sent[start + n])
+
+    # wake time: from en crossing vdd/2 to the start of the first bit from which every bit
+    # that starts after that crossing, up to the last counted one, is received right
+    rises = measure.crossings(time, enable, plan["vdd"] / 2, measure.RISING, off_from)
+    end = (first + count) * tb
+    if len(rises) == 0:
+        note("rx_wake", "en never rises, wake time set to the end of the counted bits")
+        wake = end - en_at
+    else:
+        risen = rises[0]
+        awake = math.ceil(risen / tb - 1e-6)
+        checked = received_by_bit(index - awake, received, lag, 0, first + count - awake)
+        wrong = [checked.get(n) != sent[awake + n] for n in range(first + count - awake)]
+        settled = measure.settled_from(np.array(wrong, dtype=float), 0.0, 0.5)
+        if settled is None:
+            note("rx_wake", "the last counted bit is wrong, wake time set to the end of the counted bits")
+            wake = end - risen
+        else:
+            wake = (awake + settled) * tb - risen
+
+    figure("errors", errors)
+    figure("bits", len(found))
+    figure("lag", lag)
+    figure("wake_ns", wake * 1e9)
+
+
 POSTS = {
     "prbs7": post_prbs7,
     "delay": post_delay,
@@ -291,6 +353,7 @@ POSTS = {
     "tx_tran": post_tx_tran,
     "tx_startup": post_tx_startup,
     "loopback": post_loopback,
+    "rx_wake": post_rx_wake,
 }
 
 
