@@ -57,13 +57,32 @@ proc device {name model x y w l nf {top 1} {bottom 0}} {
     load rx_buf
     box values ${x}um ${origin}um ${x}um ${origin}um
     getcell rx_buf_$name child 0 0
+    # the generator spreads multi-finger minimum-length devices to 0.48 um, so their
+    # gate contacts can alternate between the two sides
+    set pitch [expr {$l < 0.2 && $nf > 1 ? 0.48 : $l + 0.29}]
     set geom($name) [dict create x $x y $y w $w l $l nf $nf \
-        pitch [expr {$l + 0.29}] gap $gap half [expr {max($l - 0.04, 0.29) / 2.0}]]
+        pitch $pitch gap $gap half [expr {max($l - 0.04, 0.29) / 2.0}]]
+}
+
+proc gx {name k} {
+    expr {[g $name x] + ($k + 0.5 - [g $name nf] / 2.0) * [g $name pitch]}
 }
 
 proc g {name key} {
     global geom
     return [dict get $geom($name) $key]
+}
+
+# metal2 strap across a device with a via on each listed strip
+proc strap {name y strips {left {}} {right {}}} {
+    set xs {}
+    foreach k $strips {
+        lappend xs [sx $name $k]
+        via1 [sx $name $k] $y
+    }
+    if {$left eq {}} {set left [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]}
+    if {$right eq {}} {set right [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]}
+    hwire m2 $y $left $right
 }
 
 # x of strip k, y of the gate contact row
@@ -110,23 +129,38 @@ box values 0 0 0 0
 # first inverter on the right, the same devices and orientation as rx_sum's xmon and xmop
 device xn1 sky130_fd_pr__nfet_01v8 3.6 1.91 2 0.15 1
 device xp1 sky130_fd_pr__pfet_01v8_lvt 3.6 7.0 4 0.35 1 0 1
+device xp1e sky130_fd_pr__pfet_01v8 6.5 7.0 4 0.15 8 0 1
 
 # second inverter on the left, drawn the same way
 device xn2 sky130_fd_pr__nfet_01v8 1.5 1.235 0.65 0.15 1
 device xp2 sky130_fd_pr__pfet_01v8 1.5 5.975 1.95 0.15 1 0 1
 
 # well and taps
-rect nwell 0 4.2 4.6 10.1
-tap_band psd psc 0.2 0 4.4 0.41
-tap_band nsd nsc 0.2 9.5 4.4 9.91
+rect nwell 0 4.2 8.8 10.5
+tap_band psd psc 0.2 0 9.0 0.41
+tap_band nsd nsc 0.2 9.9 8.5 10.31
 
 # sources to the taps
 foreach name {xn1 xn2} {
     extend $name 1 0.2
 }
-foreach name {xp1 xp2} {
-    extend $name 1 9.7
-}
+extend xp2 1 10.1
+
+# vdd to the series pfet's sources, p1 from its drains to xp1, as rx_sum's xmoe
+strap xp1e 5.8 {0 2 4 6 8} {} 8.8
+vwire m2 8.8 5.8 10.1
+hwire m2 10.1 8.3 8.8
+via1 8.3 10.1
+strap xp1e 7.1 {1 3 5 7} [sx xp1 1]
+via1 [sx xp1 1] 7.1
+
+# the series pfet's gates on both sides, held on from vss
+set yb [gy xp1e bottom]
+set yt [gy xp1e top]
+set xr [expr {[sx xp1e 8] + 0.43}]
+rect m1 [expr {[gx xp1e 0] - 0.145}] [expr {$yb - 0.115}] [expr {$xr + 0.15}] [expr {$yb + 0.115}]
+rect m1 [expr {[gx xp1e 1] - 0.145}] [expr {$yt - 0.115}] [expr {$xr + 0.15}] [expr {$yt + 0.115}]
+vwire m1 $xr 0.2 $yt
 
 # in: first inverter gates
 set low [gate_bar xn1 top]
@@ -150,7 +184,7 @@ via1 [sx xp2 0] [g xp2 y]
 vwire m2 [sx xn2 0] [g xn2 y] [g xp2 y]
 
 # ports
-label_port vdd m1 2.3 9.7
+label_port vdd m1 2.3 10.1
 label_port vss m1 2.3 0.2
 label_port in m1 3.6 3.9
 label_port out m2 [sx xn2 0] 3.9

@@ -76,8 +76,11 @@ proc device {name model x y w l nf {top 1} {bottom 0} {options {}}} {
     load rx_sum
     box values ${x}um ${origin}um ${x}um ${origin}um
     getcell rx_sum_$name child 0 0
+    # the generator spreads multi-finger minimum-length devices to 0.48 um, so their
+    # gate contacts can alternate between the two sides
+    set pitch [expr {$l < 0.2 && $nf > 1 ? 0.48 : $l + 0.29}]
     set geom($name) [dict create x $x y $y w $w l $l nf $nf \
-        pitch [expr {$l + 0.29}] gap $gap half [expr {max($l - 0.04, 0.29) / 2.0}]]
+        pitch $pitch gap $gap half [expr {max($l - 0.04, 0.29) / 2.0}]]
 }
 
 proc resistor {name x y l} {
@@ -196,6 +199,9 @@ device xmcp1 sky130_fd_pr__pfet_01v8_lvt 17.0 28.5 5 0.35 4 1 0 {viasrc +40 viad
 device xmcp2 sky130_fd_pr__pfet_01v8_lvt 20.6 28.5 5 0.35 4 1 0 {viasrc +40 viadrn -40}
 device xmop sky130_fd_pr__pfet_01v8_lvt 23.2 28.5 4 0.35 1 0 1
 
+# power-down series pfet of the output stage's upper leg, beside xmop
+device xmoe sky130_fd_pr__pfet_01v8 26.1 28.5 4 0.15 8 0 1
+
 # upper folding sources: ABBAABBAAB units of two fingers, dummy fingers at both ends
 # even strips carry metal1 on their lower 30% only, to keep fnn and fnp light
 device xmup sky130_fd_pr__pfet_01v8 16.0 40.3 15 1 22 1 0 {viadrn +30}
@@ -209,12 +215,27 @@ device xmbcp sky130_fd_pr__pfet_01v8_lvt 32.2 30.3 1.4 1 1
 # replica pair device in its own well at nrs
 device xmrp sky130_fd_pr__pfet_01v8_lvt 39.6 34.0 2 0.35 1
 
+# power-down switches: the ibias shunt beside the bias master, the sum and out pulls
+# beside the output nmos, and the en inverter with the line-end pulls right of the bias lines
+device xmsi sky130_fd_pr__nfet_01v8 11.3 1.5 0.42 0.15 1 0 1
+device xmns sky130_fd_pr__nfet_01v8 24.25 19.6 0.42 0.15 1
+device xmno sky130_fd_pr__nfet_01v8 25.35 19.6 0.42 0.15 1
+device xmnc sky130_fd_pr__nfet_01v8 35.8 1.6 0.42 0.15 1
+device xmin sky130_fd_pr__nfet_01v8 38.2 1.6 0.42 0.15 1
+device xmpr sky130_fd_pr__pfet_01v8 35.0 8.0 0.42 0.15 1 0 1
+device xmpc sky130_fd_pr__pfet_01v8 36.6 8.0 0.42 0.15 1 0 1
+device xmpb sky130_fd_pr__pfet_01v8 38.2 8.0 0.42 0.15 1 0 1
+device xmip sky130_fd_pr__pfet_01v8 39.8 8.0 0.42 0.15 1 0 1
+
 # wells and guard rings
 rect nwell 0 24.0 37.2 49.9
 guard nsd nsc 0.3 24.3 36.9 49.6
 guard psd psc 0 0 30.0 23.61
 rect nwell 38.5 31.2 40.7 36.0
 tap_band nsd nsc 38.9 31.6 40.3 32.01
+rect nwell 34.2 6.5 40.6 10.9
+tap_band nsd nsc 34.5 10.2 40.3 10.61
+tap_band psd psc 30.0 0 40.5 0.41
 
 # vss: bias sources to the ring
 foreach name {xmb0 xmb3 xmb2 xmb1} {
@@ -303,11 +324,14 @@ tie xmup 0 0
 tie xmup 22 21
 extend xmbcp 1 27.14
 extend xmrt 0 27.14
-via1 [sx xmop 1] 27.3
+strap xmoe 27.3 {0 2 4 6 8} {} 36.705
 via1 [sx xmbcp 1] 27.3
 via1 [sx xmrt 0] 27.3
 via1 36.705 27.3
-hwire m2 27.3 [sx xmop 1] 36.705
+
+# op: output pfet source to the series pfet's drains
+strap xmoe 28.6 {1 3 5 7} [sx xmop 1]
+via1 [sx xmop 1] 28.6
 
 # vbp: source gates, pmos master, mirrors
 set yvbp [gate_bar xmup 1 20]
@@ -375,6 +399,89 @@ hwire m2 33.0 [sx xmrt 1] [sx xmrp 1]
 via1 [sx xmrp 1] 33.0
 extend xmrp 1 31.8
 
+# en: gates of the line-end pfets, down to the inverter's nmos
+foreach name {xmpr xmpc xmpb xmip} {
+    via1 [g $name x] [gy $name bottom]
+}
+hwire m2 [gy xmpr bottom] [g xmpr x] [g xmip x]
+rect m1 [expr {[g xmin x] - 0.145}] [gy xmin top] [expr {[g xmin x] + 0.145}] [gy xmpb bottom]
+
+# vdd to the line-end pfets' well tap
+via1 36.7 24.5
+via2 36.7 24.5
+vwire m3 36.7 10.4 24.5
+via2 36.7 10.4
+via1 36.7 10.4
+foreach name {xmpr xmpc xmpb} {
+    extend $name 1 10.4
+}
+extend xmip 0 10.4
+
+# vss to the line-end nmos
+extend xmnc 1 0.2
+extend xmin 0 0.2
+
+# line ends of vref, vcp and vbp to their pull-ups, vcn to its pull-down
+foreach {name line y} {xmpr 33.4 2.6 xmpc 31.0 3.4 xmpb 32.6 4.2} {
+    set x [sx $name 0]
+    via1 $x 8.0
+    via2 $x 8.0
+    vwire m3 $x $y 8.0
+    via2 $x $y
+    hwire m2 $y $line $x
+}
+set x [sx xmnc 0]
+via1 $x 1.6
+via2 $x 1.6
+vwire m3 $x 1.6 5.0
+via2 $x 5.0
+hwire m2 5.0 31.8 $x
+
+# enb: inverter drains down one m3 line at the cell's right edge, out to every gate
+set xenb [sx xmip 1]
+via1 $xenb 8.0
+via2 $xenb 8.0
+vwire m3 $xenb 0.965 26.18
+via1 [sx xmin 1] 1.6
+vwire m2 [sx xmin 1] 1.6 2.2
+via1 [g xmnc x] 2.2
+hwire m2 2.2 [g xmnc x] $xenb
+via2 $xenb 2.2
+
+# enb to the ibias shunt, whose source joins xmb1's and whose drain meets the master's gate line
+set y [expr {[gy xmsi bottom] - 0.05}]
+via1 [g xmsi x] $y
+hwire m2 $y [g xmsi x] $xenb
+via2 $xenb $y
+rect m1 10.45 1.4 [expr {[sx xmsi 0] + 0.115}] 1.6
+extend xmsi 1 6.49
+rect m1 10.2 5.96 [expr {[sx xmsi 1] + 0.115}] 6.49
+
+# enb to the sum and out pulls; sum is reached on its m2 strap, out on its m3 line
+extend xmns 1 18.1
+extend xmno 0 18.1
+rect m1 [expr {[g xmns x] - 0.145}] [expr {[gy xmns top] - 0.115}] 25.95 [expr {[gy xmns top] + 0.115}]
+via1 25.8 20.2
+hwire m2 20.2 25.8 $xenb
+via2 $xenb 20.2
+via1 [sx xmns 0] 19.6
+vwire m2 [sx xmns 0] 19.6 20.9
+rect m2 23.54 20.7 [expr {[sx xmns 0] + 0.15}] 21.1
+via1 [sx xmno 1] 19.6
+via2 25.3 19.6
+hwire m2 19.6 25.3 [sx xmno 1]
+
+# enb to the series pfet, whose gate contacts alternate between its two sides
+set yb [gy xmoe bottom]
+set yt [gy xmoe top]
+set xr [expr {[sx xmoe 8] + 0.43}]
+rect m1 [expr {[gx xmoe 0] - 0.145}] [expr {$yb - 0.115}] [expr {$xr + 0.15}] [expr {$yb + 0.115}]
+rect m1 [expr {[gx xmoe 1] - 0.145}] [expr {$yt - 0.115}] [expr {$xr + 0.15}] [expr {$yt + 0.115}]
+vwire m1 $xr $yb $yt
+via1 $xr $yb
+hwire m2 $yb $xr $xenb
+via2 $xenb $yb
+
 # ports
 label_port vdd m1 18.0 49.4
 label_port vss m1 15.0 0.2
@@ -386,6 +493,7 @@ label_port out m3 25.3 12.0
 label_port ibias m1 6.0 [expr {$yib + 0.1}]
 label_port vbp m3 32.6 15.0
 label_port vref m3 33.4 15.0
+label_port en m2 36.0 [gy xmpr bottom]
 
 select top cell
 gds write rx_sum
