@@ -27,11 +27,12 @@ xtxbias vdd txbias bias_source
 xrxbias vdd rxbias bias_source
 vcmref vcmref 0 0.2
 vlo lo 0 {lo*vdd}
+ven en 0 {vdd}
 
 * transmitter
 xdata ndata din vbench data_path
 xtxclock tclk vbench clock_path period={tb} delay={t0+0.4*tb}
-xtx din tclk lo txbias vcmref outp outn vdd 0 tx_lane
+xtx din tclk lo en txbias vcmref outp outn vdd 0 tx_lane
 
 * channel, then the lane, whose termination is the only one
 xlegp outp inp loop_leg

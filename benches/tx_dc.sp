@@ -11,13 +11,14 @@ vdd vdd 0 {vdd}
 xbias vdd ibias bias_source
 vref vcmref 0 0.2
 vlo lo 0 {lo*vdd}
+ven en 0 {vdd}
 
 * gate drives from the bench, a high first
 va a 0 {vdd}
 vab ab 0 0
 
 * driver, output legs and termination
-xdrv a ab outp outn ibias vcmref lo vdd 0 tx_drv
+xdrv a ab outp outn ibias vcmref lo en vdd 0 tx_drv
 xlegp outp termp tx_leg
 xlegn outn termn tx_leg
 rterm termp termn 100
@@ -55,11 +56,12 @@ else
   let vcm_mv = vcm_ab_mv
 end
 let vcm_mean_mv = (vcm_a_mv + vcm_ab_mv) / 2
+let vod_mean_mv = (vod_a_mv + vod_ab_mv) / 2
 let idd_ma = 1000 * idd_a
 if idd_ab gt idd_a
   let idd_ma = 1000 * idd_ab
 end
-print vod_mv vod_a_mv vod_ab_mv vcm_mv vcm_mean_mv vcm_a_mv vcm_ab_mv idd_ma
+print vod_mv vod_mean_mv vod_a_mv vod_ab_mv vcm_mv vcm_mean_mv vcm_a_mv vcm_ab_mv idd_ma
 .endc
 
 .end

@@ -10,13 +10,14 @@ vdd vdd 0 {vdd}
 xbias vdd ibias bias_source
 vref vcmref 0 0.2
 vlo lo 0 {lo*vdd}
+ven en 0 {vdd}
 
 * gate drives from the bench, a high
 va a 0 {vdd}
 vab ab 0 0
 
 * driver, output legs and termination
-xdrv a ab outp outn ibias vcmref lo vdd 0 tx_drv
+xdrv a ab outp outn ibias vcmref lo en vdd 0 tx_drv
 xlegp outp termp tx_leg
 xlegn outn termn tx_leg
 rterm termp termn 100

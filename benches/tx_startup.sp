@@ -30,7 +30,7 @@ vlo lo 0 pwl(0 0 {ramp} {lo*vdd})
 * transmitter
 xdata ndata din vbench data_path
 xtxclock tclk vbench clock_path period={tb} delay={0.4*tb}
-xtx din tclk lo txbias vcmref outp outn vdd 0 tx_lane
+xtx din tclk lo vdd txbias vcmref outp outn vdd 0 tx_lane
 
 * channel and lane
 xlegp outp inp loop_leg

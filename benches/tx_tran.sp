@@ -24,6 +24,7 @@ vbench vbench 0 {vdd}
 xbias vdd ibias bias_source
 vcmref vcmref 0 0.2
 vlo lo 0 {lo*vdd}
+ven en 0 {vdd}
 
 * data and clock
 * the flip-flop samples each bit half a bit after it starts
@@ -31,7 +32,7 @@ xdata ndata din vbench data_path
 xclock clk vbench clock_path period={tb} delay={t0+tb/2}
 
 * transmitter into the pad legs and an ideal termination
-xlane din clk lo ibias vcmref outp outn vdd 0 tx_lane
+xlane din clk lo en ibias vcmref outp outn vdd 0 tx_lane
 xlegp outp termp tx_leg
 xlegn outn termn tx_leg
 rterm termp termn 100

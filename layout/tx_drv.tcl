@@ -43,6 +43,20 @@ proc riser {x ys {width 0.5}} {
     foreach y $ys {via2 $x $y}
 }
 
+# two via2 side by side, for the 0.5 to 1.5 mA lines
+proc twin {x y} {
+    via2 [expr {$x - 0.25}] $y
+    via2 [expr {$x + 0.25}] $y
+}
+
+proc via2_array {x y columns rows} {
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            via2 [expr {$x + 0.5 * ($i - ($columns - 1) / 2.0)}] [expr {$y + 0.5 * ($j - ($rows - 1) / 2.0)}]
+        }
+    }
+}
+
 proc label_port {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
@@ -56,14 +70,6 @@ proc tap_band {diff contact x1 y1 x2 y2} {
     set inner [list [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]]
     rect $contact {*}$inner
     rect mcon {*}$inner
-}
-
-proc guard {diff contact x1 y1 x2 y2} {
-    set t 0.41
-    tap_band $diff $contact $x1 $y1 $x2 [expr {$y1 + $t}]
-    tap_band $diff $contact $x1 [expr {$y2 - $t}] $x2 $y2
-    tap_band $diff $contact $x1 $y1 [expr {$x1 + $t}] $y2
-    tap_band $diff $contact [expr {$x2 - $t}] $y1 $x2 $y2
 }
 
 # kit device, placed by its diffusion centre
@@ -131,9 +137,9 @@ proc strap {name y strips {width 0.3} {left {}} {right {}}} {
         lappend xs [sx $name $k]
         via1 [sx $name $k] $y
     }
-    if {$left eq {}} {set left [tcl::mathfunc::min {*}$xs]}
-    if {$right eq {}} {set right [tcl::mathfunc::max {*}$xs]}
-    hwire m2 $y $left $right $width
+    if {$left ne {}} {lappend xs $left}
+    if {$right ne {}} {lappend xs $right}
+    hwire m2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $width
 }
 
 # m1 bar over gate contacts
@@ -174,222 +180,125 @@ proc extend {name k y} {
     }
 }
 
-load tx_drv
-box values 0 0 0 0
-
-# floorplan
-set xs 56.0
-set ys 47.0
-
-# current source, 40:1 with the replica unit in the centre
-# A xmsa, B xmsb, R xmrs, D dummy unit on vdd
-# units share their drain strip, so odd strips are vdd
-set pattern(src1) {B A B A B B B B A B D B A B B B B A B B B}
-set pattern(src2) {B B B A B B B B A B R B A B B B B A B A B}
-set pattern(src3) {B A B A B B B B A B R B A B B B B A B B B}
-set pattern(src4) {B B B A B B B B A B D B A B B B B A B A B}
-set srcrow(src1) [list $ys top]
-set srcrow(src2) [list [expr {$ys + 5.5}] bottom]
-set srcrow(src3) [list [expr {$ys + 10.2}] top]
-set srcrow(src4) [list [expr {$ys + 15.7}] bottom]
-
-# strap and gate line offsets
-set strapy(vdd) -1.1
-set strapy(nsa) -0.45
-set strapy(nsb) 0.1
-set strapy(rsa) 0.65
-set xleft 0.3
-set xright [expr {$xs + 46.5}]
-set gateline(src1,vbp) [expr {$ys + 2.5}]
-set gateline(src1,vbx) [expr {$ys + 3.0}]
-set gateline(src3,vbp) [expr {$ys + 12.7}]
-set gateline(src3,vbx) [expr {$ys + 13.2}]
-
-foreach row {src1 src2 src3 src4} {
-    lassign $srcrow($row) y side
-    if {$side eq "top"} {
-        device $row sky130_fd_pr__pfet_01v8_lvt $xs $y 3.5 1.75 44 1 0
-        set lines $row
-    } else {
-        device $row sky130_fd_pr__pfet_01v8_lvt $xs $y 3.5 1.75 44 0 1
-        set lines src[expr {[string index $row 3] - 1}]
-    }
-    set drains(vdd) {0 44}
-    set drains(nsa) {}
-    set drains(nsb) {}
-    set drains(rsa) {}
-    for {set k 1} {$k < 44} {incr k 2} {lappend drains(vdd) $k}
-
-    # end dummies
-    bar $row 0 0 $side
-    tie $row 0 0 $side
-    bar $row 43 43 $side
-    tie $row 44 43 $side
-
-    for {set u 0} {$u < 21} {incr u} {
-        set unit [lindex $pattern($row) $u]
-        set f [expr {2 * $u + 1}]
-        bar $row $f [expr {$f + 1}] $side
-        if {$side eq "top"} {set k $f} else {set k [expr {$f + 1}]}
-        switch $unit {
-            A {lappend drains(nsa) [expr {$f + 1}]; stub $row $k $gateline($lines,vbp) $side}
-            R {lappend drains(rsa) [expr {$f + 1}]; stub $row $k $gateline($lines,vbp) $side}
-            B {lappend drains(nsb) [expr {$f + 1}]; stub $row $k $gateline($lines,vbx) $side}
-            D {lappend drains(vdd) [expr {$f + 1}]; extend $row [expr {$f + 1}] [gy $row $side]}
-        }
-    }
-
-    # vdd 0.5 mA and nsb 0.375 mA a row: met2 DCCURRENTDENSITY AVERAGE at Tj 90 C is
-    # 2.8 mA/um, so 0.6 um and 0.4 um
-    strap $row [expr {$y + $strapy(vdd)}] $drains(vdd) 0.6 $xleft $xright
-    strap $row [expr {$y + $strapy(nsa)}] $drains(nsa) 0.3 $xleft
-    strap $row [expr {$y + $strapy(nsb)}] $drains(nsb) 0.4 $xleft
-    if {$drains(rsa) ne {}} {
-        strap $row [expr {$y + $strapy(rsa)}] $drains(rsa) 0.3 $xleft
-    }
-}
-foreach lines {src1 src3} {
-    hwire m2 $gateline($lines,vbp) $xleft [expr {$xs + 44.0}]
-    hwire m2 $gateline($lines,vbx) $xleft [expr {$xs + 44.0}]
-}
-
-# cascodes, replica island in the centre
-# units share their source strip; the island's end dummies sit on rtop
-set pattern(cas1) {B B A B B B A B B B B B A B B B A B B A}
-set pattern(cas2) {A B B A B B B A B B B B B A B B B A B B}
-set xisland [expr {$xs - 15.43}]
-set yc1 [expr {$ys + 20.05}]
-set yc2 [expr {$yc1 + 6.0}]
-set casy(top) -1.4
-set casy(nsa) -0.75
-set casy(nsb) -0.2
-set casy(rsa) 0.35
-set casy(rtop) 0.9
-set gateline(cas,vcp) [expr {$yc1 + 2.75}]
-set gateline(cas,vcx) [expr {$yc1 + 3.25}]
-
-foreach row {1 2} {
-    set y [set yc$row]
-    if {$row == 1} {set side top; set top 1; set bottom 0} else {set side bottom; set top 0; set bottom 1}
-    foreach part {left right} offset {-16.01 16.01} {
-        set name cas${row}_$part
-        device $name sky130_fd_pr__pfet_01v8_lvt [expr {$xisland + $offset}] $y 4 0.35 42 $top $bottom
-        set strips(top) {0 42}
-        set strips(nsa) {}
-        set strips(nsb) {}
-        for {set k 1} {$k < 42} {incr k 2} {lappend strips(top) $k}
-        bar $name 0 0 $side
-        tie $name 0 0 $side
-        bar $name 41 41 $side
-        tie $name 42 41 $side
-        for {set u 0} {$u < 20} {incr u} {
-            set unit [lindex $pattern(cas$row) [expr {$part eq "left" ? $u : 19 - $u}]]
-            set f [expr {2 * $u + 1}]
-            bar $name $f [expr {$f + 1}] $side
-            if {$side eq "top"} {set k $f} else {set k [expr {$f + 1}]}
-            if {$unit eq "A"} {
-                lappend strips(nsa) [expr {$f + 1}]
-                stub $name $k $gateline(cas,vcp) $side
-            } else {
-                lappend strips(nsb) [expr {$f + 1}]
-                stub $name $k $gateline(cas,vcx) $side
-            }
-        }
-        # top up to 1 mA a row: 0.6 um of met2 at 2.8 mA/um
-        strap $name [expr {$y + $casy(top)}] $strips(top) 0.6 $xleft
-        strap $name [expr {$y + $casy(nsa)}] $strips(nsa) 0.3 $xleft
-        strap $name [expr {$y + $casy(nsb)}] $strips(nsb) 0.4 $xleft
-    }
-
-    set name cas${row}_island
-    device $name sky130_fd_pr__pfet_01v8_lvt $xisland $y 4 0.35 4 $top $bottom
+# end dummies of a row, tied to their outer strips
+proc dummies {name side} {
+    set nf [g $name nf]
     bar $name 0 0 $side
     tie $name 0 0 $side
-    bar $name 3 3 $side
-    tie $name 4 3 $side
-    bar $name 1 2 $side
-    if {$side eq "top"} {set k 1} else {set k 2}
-    stub $name $k $gateline(cas,vcp) $side
-    strap $name [expr {$y + $casy(rsa)}] {2} 0.3 $xleft
-    strap $name [expr {$y + $casy(rtop)}] {0 1 3 4} 0.3 $xleft
+    bar $name [expr {$nf - 1}] [expr {$nf - 1}] $side
+    tie $name $nf [expr {$nf - 1}] $side
 }
-hwire m2 $gateline(cas,vcx) $xleft [expr {$xisland + 30.0}]
 
-# pmos bias and gate switches
-# lower row gates up, upper row gates down into one channel
-set yr1 $yc1
-set yr2 [expr {$yc1 + 5.0}]
-set midline(vcp) $gateline(cas,vcp)
-set midline(vbp) [expr {$yc1 + 3.25}]
-set midline(lo) [expr {$yc1 + 3.75}]
-set midline(lob) [expr {$yc1 + 4.25}]
-
-device xmrm sky130_fd_pr__pfet_01v8_lvt 73.5 $yr1 3.5 1.75 1
-device xmrc sky130_fd_pr__pfet_01v8_lvt 77.0 $yr1 4 0.35 2
-bar xmrm 0 0
-stub xmrm 0 $midline(vbp)
-bar xmrc 0 1
-stub xmrc 0 $midline(vcp)
-strap xmrm [expr {$yr1 + 1.2}] {0}
-strap xmrc [expr {$yr1 + 1.2}] {0 2} 0.3 [sx xmrm 0]
-strap xmrm [expr {$yr1 - 1.1}] {1} 0.6 {} $xright
-strap xmrc [expr {$yr1 - 0.4}] {1} 0.3 {} 79.4
-riser 79.4 [list [expr {$yr1 - 0.4}] $midline(vbp)] 0.4
-
-set upper {
-    xmgp sky130_fd_pr__pfet_01v8_lvt 74.0 4 0.35 lo {vgx vg vgx}
-    xmhp sky130_fd_pr__pfet_01v8_lvt 76.5 4 0.35 lob {vgl vg}
-    xmnb sky130_fd_pr__pfet_01v8_lvt 80.0 0.6 1.75 vbp {vcn vdd}
-    xmyp sky130_fd_pr__pfet_01v8 82.5 1 0.15 lo {vbx vbp}
-    xmyu sky130_fd_pr__pfet_01v8 84.0 1 0.15 lob {vbx vdd}
-    xmxp sky130_fd_pr__pfet_01v8 85.5 1 0.15 lo {vcx vcp}
-    xmxu sky130_fd_pr__pfet_01v8 87.0 1 0.15 lob {vcx vdd}
-    xmli sky130_fd_pr__pfet_01v8 88.5 1 0.15 lo {lob vdd}
+proc alternate {first last} {
+    set strips {}
+    for {set k $first} {$k <= $last} {incr k 2} {lappend strips $k}
+    return $strips
 }
-set topline(vgx) [expr {$yc1 + 10.4}]
-set topline(vg) [expr {$yc1 + 10.9}]
-set topline(vgl) [expr {$yc1 + 11.4}]
-set topline(vcn) [expr {$yc1 + 11.9}]
-set topline(vbx) [expr {$yc1 + 12.4}]
-set topline(vbp) [expr {$yc1 + 12.9}]
-set topline(vcx) [expr {$yc1 + 13.4}]
-set topline(vcp) [expr {$yc1 + 13.9}]
-set topline(lob) [expr {$yc1 + 14.4}]
-set topline(vdd) [expr {$yc1 + 15.1}]
-foreach {name model x w l gate nets} $upper {
-    set nf [expr {[llength $nets] - 1}]
-    device $name $model $x [expr {$yr2 + $w / 2.0}] $w $l $nf 0 1
-    bar $name 0 [expr {$nf - 1}] bottom
-    stub $name 0 $midline($gate) bottom
-    for {set k 0} {$k <= $nf} {incr k} {
-        set net [lindex $nets $k]
-        extend $name $k $topline($net)
-        via1 [sx $name $k] $topline($net)
+
+# current source, 4 rows of 21 two-finger units sharing their drain strip, with the
+# replica's units in the centre and a dummy unit on vdd opposite each
+# A xmsa, B xmsb, R xmrs, D dummy; odd strips are vdd, every active gate is vbp
+proc source_array {} {
+    global src
+    set pattern(1) {B A B A B B B B A B D B A B B B B A B B B}
+    set pattern(2) {B B B A B B B B A B R B A B B B B A B A B}
+    set pattern(3) {B A B A B B B B A B R B A B B B B A B B B}
+    set pattern(4) {B B B A B B B B A B D B A B B B B A B A B}
+    foreach row {1 2 3 4} {
+        set y $src(y$row)
+        if {$row % 2} {set side top; set top 1; set bottom 0} else {set side bottom; set top 0; set bottom 1}
+        set name src$row
+        device $name sky130_fd_pr__pfet_01v8_lvt $src(x) $y 3.5 1.75 44 $top $bottom
+        dummies $name $side
+        set drains(vdd) [concat 0 44 [alternate 1 43]]
+        foreach net {A B R} {set drains($net) {}}
+        for {set u 0} {$u < 21} {incr u} {
+            set unit [lindex $pattern($row) $u]
+            set k [expr {2 * $u + 2}]
+            if {$unit eq "D"} {
+                bar $name [expr {$k - 1}] $k $side
+                tie $name $k $k $side
+                lappend drains(vdd) $k
+            } else {
+                lappend drains($unit) $k
+            }
+        }
+
+        # one gate bar per stretch of active units, each stubbed to the vbp line
+        set line $src(gate[expr {($row + 1) / 2}])
+        set units [lsort -integer [concat $drains(A) $drains(B) $drains(R)]]
+        set run {}
+        foreach k $units {
+            if {$run ne {} && $k != [lindex $run end] + 2} {
+                source_gate_run $name $run $side $line
+                set run {}
+            }
+            lappend run $k
+        }
+        source_gate_run $name $run $side $line
+
+        # vdd 0.5 mA and nsb 0.375 mA a row: met2 DCCURRENTDENSITY AVERAGE at Tj 90 C is
+        # 2.8 mA/um, so 0.6 um and 0.4 um
+        strap $name [expr {$y - 1.1}] $drains(vdd) 0.6 [sx $name 0] $src(vddx)
+        strap $name [expr {$y - 0.45}] $drains(A) 0.3 $src(nsax)
+        strap $name [expr {$y + 0.1}] $drains(B) 0.4 $src(nsbx)
+        if {$drains(R) ne {}} {
+            strap $name [expr {$y + 0.65}] $drains(R) 0.3 $src(rsax)
+        }
+        lappend src(vddy) [expr {$y - 1.1}]
+        lappend src(nsay) [expr {$y - 0.45}]
+        lappend src(nsby) [expr {$y + 0.1}]
+        if {$drains(R) ne {}} {lappend src(rsay) [expr {$y + 0.65}]}
+    }
+    foreach line [list $src(gate1) $src(gate2)] {
+        hwire m2 $line [sx src1 1] [sx src1 43]
     }
 }
-foreach net {vgx vg vgl vcn vbx vbp vcx vcp} {
-    hwire m2 $topline($net) 73.5 $xright
-}
-hwire m2 $topline(lob) 73.0 $xright
-hwire m2 $topline(vdd) 73.5 $xright 0.6
-foreach net {lo lob vbp} {
-    hwire m2 $midline($net) 72.5 $xright
-}
-hwire m2 $midline(vcp) $xleft 78.0
 
-# bridge switches mirrored about the bridge axis
-# xmup | xmun over xmdp | xmdn
+# gates k-1 and k of each unit whose drain strip is k
+proc source_gate_run {name run side line} {
+    bar $name [expr {[lindex $run 0] - 1}] [lindex $run end] $side
+    foreach k $run {
+        if {$k == [lindex $run 0] || ($k / 2) % 4 == 0} {stub $name [expr {$k - 1}] $line $side}
+    }
+}
+
+# cascodes, one 50 uA finger for every two source units: A, the replica's R and B side
+# by side, drains on the even strips, every gate on vcp
+proc cascodes {} {
+    global cas src
+    set y $cas(y)
+    foreach {name nf x} [list casa 10 $cas(xa) casr 1 $cas(xr) casb 30 $cas(xb)] {
+        device $name sky130_fd_pr__pfet_01v8_lvt $x $y 16 0.35 $nf 1 0
+        bar $name 0 [expr {$nf - 1}]
+        stub $name 0 $cas(vcp)
+        stub $name [expr {$nf - 1}] $cas(vcp)
+    }
+    hwire m2 $cas(vcp) $cas(vcpx) [gx casb 29]
+
+    # sources from the left risers, drains down to the bridge
+    strap casa $cas(nsa) [alternate 1 9] 0.4 $src(nsax)
+    strap casr $cas(rsa) {1} 0.3 $src(rsax)
+    strap casb $cas(nsb) [alternate 1 29] 0.6 $src(nsbx)
+    strap casa $cas(top) [alternate 0 10] 0.6
+    strap casr $cas(rtop) {0} 0.3 {} $cas(rtopx)
+    strap casb $cas(topb) [alternate 0 30] 0.6 $cas(topbx)
+
+    twin $src(nsax) $cas(nsa)
+    twin $src(nsbx) $cas(nsb)
+    via2 $src(rsax) $cas(rsa)
+    foreach net {nsa nsb} {
+        set ys [concat $src(${net}y) $cas($net)]
+        foreach y $src(${net}y) {twin $src(${net}x) $y}
+        vwire m3 $src(${net}x) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 1.0
+    }
+    riser $src(rsax) [concat $src(rsay) $cas(rsa)] 0.5
+}
+
+# bridge switches mirrored about the bridge axis: xmup | xmun over xmdp | xmdn
 # short gates take their contacts on alternate sides, so each half has a bar on both
 # sides, joined beyond its end strip
-set xbridge 15.0
-set yup 33.0
-set ydn 21.0
-set line(a) 27.25
-set line(ab) 26.75
-device bridge_up sky130_fd_pr__nfet_01v8 $xbridge $yup 10 0.15 12 1 0
-device bridge_dn sky130_fd_pr__nfet_01v8 $xbridge $ydn 10 0.15 12 1 0
-
-proc bridge_gates {name left right} {
+proc bridge_gates {name} {
     set xl [expr {[sx $name 0] - 0.45}]
     set xr [expr {[sx $name 12] + 0.45}]
     set yt [gy $name top]
@@ -400,15 +309,6 @@ proc bridge_gates {name left right} {
     rect m1 [expr {[gx $name 6] - 0.145}] [expr {$yb - 0.115}] $xr [expr {$yb + 0.115}]
     vwire m1 $xl $yb $yt 0.26
     vwire m1 $xr $yb $yt 0.26
-}
-bridge_gates bridge_up a ab
-bridge_gates bridge_dn ab a
-stub bridge_up 0 $line(a) bottom
-stub bridge_up 10 $line(ab) bottom
-stub bridge_dn 5 $line(ab) top
-stub bridge_dn 7 $line(a) top
-foreach net {a ab} {
-    hwire m2 $line($net) [expr {$xbridge - 4.2}] [expr {$xbridge + 4.2}]
 }
 
 # six via1 a strip: 0.67 mA against 0.29 mA a via
@@ -421,162 +321,479 @@ proc bridge_strap {name y1 y2 strips x1 x2} {
     }
 }
 
-# via2 array
-proc via2_array {x y columns rows} {
-    for {set i 0} {$i < $columns} {incr i} {
-        for {set j 0} {$j < $rows} {incr j} {
-            via2 [expr {$x + 0.5 * ($i - ($columns - 1) / 2.0)}] [expr {$y + 0.5 * ($j - ($rows - 1) / 2.0)}]
-        }
-    }
-}
-
 # top, bot, outp and outn at 2 mA: DCCURRENTDENSITY AVERAGE at Tj 90 C is 2.8 mA/um in met2
 # and 6.8 mA/um in met3, so 3.4 um met2 straps (9.5 mA) and 1.6 um met3 joins (10.9 mA)
-set xtop 0.8
-set xbot 20.5
-bridge_strap bridge_up [expr {$yup + 0.8}] [expr {$yup + 4.2}] {0 2 4 6 8 10 12} $xleft [expr {[sx bridge_up 12] + 0.2}]
-bridge_strap bridge_up [expr {$yup - 4.2}] [expr {$yup - 0.8}] {1 3 5} [expr {[sx bridge_up 1] - 0.2}] [expr {[sx bridge_up 5] + 0.2}]
-bridge_strap bridge_up [expr {$yup - 4.2}] [expr {$yup - 0.8}] {7 9 11} [expr {[sx bridge_up 7] - 0.2}] [expr {[sx bridge_up 11] + 0.2}]
-bridge_strap bridge_dn [expr {$ydn + 0.8}] [expr {$ydn + 4.2}] {1 3 5} [expr {[sx bridge_dn 1] - 0.2}] [expr {[sx bridge_dn 5] + 0.2}]
-bridge_strap bridge_dn [expr {$ydn + 0.8}] [expr {$ydn + 4.2}] {7 9 11} [expr {[sx bridge_dn 7] - 0.2}] [expr {[sx bridge_dn 11] + 0.2}]
-bridge_strap bridge_dn [expr {$ydn - 4.2}] [expr {$ydn - 0.8}] {0 2 4 6 8 10 12} [expr {[sx bridge_dn 0] - 0.2}] [expr {$xbot + 0.5}]
-foreach name {outp outn} first {1 7} {
-    set x [expr {([sx bridge_up $first] + [sx bridge_up [expr {$first + 4}]]) / 2.0}]
-    set xout($name) $x
-    vwire m3 $x [expr {$ydn + 0.8}] [expr {$yup - 0.8}] 1.6
-    via2_array $x [expr {$yup - 2.5}] 3 4
-    via2_array $x [expr {$ydn + 2.5}] 3 4
-}
-via2_array $xbot [expr {$ydn - 2.5}] 2 4
-via2_array $xtop [expr {$yup + 2.5}] 2 4
-
-# bottom device and replica, replica units in the centre
-# one row of xmbb over two rows of xmba, sources on m1 rails between them
-# xmrbb beside a held-off finger (xmrbz), xmrba beside one xmrbc finger, two xmrbc fingers
-set yb1 37.4
-set ya2 32.25
-set ya1 28.86
-set line(vgx) [expr {$yb1 + 4.05}]
-set line(vssg) [expr {$yb1 + 4.55}]
-set line(vg) 30.8
-set line(vgl) 30.3
-set xrbot 44.0
-
-device xmbb_row sky130_fd_pr__nfet_01v8_lvt 42.2 $yb1 6.4 0.6 44 1 0
-bar xmbb_row 0 0
-tie xmbb_row 0 0
-bar xmbb_row 43 43
-tie xmbb_row 44 43
-set sources {}
-set dlist {}
-for {set k 1} {$k < 44} {incr k 2} {lappend sources $k}
-for {set u 0} {$u < 21} {incr u} {
-    set f [expr {2 * $u + 1}]
-    if {$u == 10} {
-        bar xmbb_row $f $f
-        stub xmbb_row $f $line(vgx)
-        bar xmbb_row [expr {$f + 1}] [expr {$f + 1}]
-        stub xmbb_row [expr {$f + 1}] $line(vssg)
-        continue
+proc bridge {} {
+    global br
+    set x $br(x)
+    set yu $br(up)
+    set yd $br(dn)
+    device bridge_up sky130_fd_pr__nfet_01v8 $x $yu 10 0.15 12 1 0
+    device bridge_dn sky130_fd_pr__nfet_01v8 $x $yd 10 0.15 12 1 0
+    # steering switches beside the upper half, sharing its top strap
+    device xmst sky130_fd_pr__nfet_01v8 $br(stx) $yu 10 0.15 4 1 0
+    device xmsd sky130_fd_pr__nfet_01v8 $br(sdx) $yu 10 0.15 1 1 0
+    bridge_gates bridge_up
+    bridge_gates bridge_dn
+    stub bridge_up 0 $br(a) bottom
+    stub bridge_up 10 $br(ab) bottom
+    stub bridge_dn 5 $br(ab) top
+    stub bridge_dn 7 $br(a) top
+    foreach net {a ab} {
+        hwire m2 $br($net) [expr {$x - 4.2}] [expr {$x + 4.2}]
     }
-    lappend dlist [expr {$f + 1}]
-    bar xmbb_row $f [expr {$f + 1}]
-    stub xmbb_row $f $line(vgx)
-}
-foreach k [concat 0 44 $sources] {
-    extend xmbb_row $k 33.6
-}
-tap_band psd psc 22.2 33.3 70.9 33.9
-bridge_strap xmbb_row [expr {$yb1 - 3.0}] [expr {$yb1 + 0.4}] $dlist [expr {$xbot - 0.5}] [expr {[sx xmbb_row 42] + 0.2}]
-via2_array $xbot [expr {$yb1 - 1.3}] 2 4
-strap xmbb_row [expr {$yb1 + 1.5}] {22} 0.3 {} $xrbot
-hwire m2 $line(vgx) [sx xmbb_row 0] 74.6
-hwire m2 $line(vssg) [sx xmbb_row 0] [sx xmbb_row 44]
-extend xmbb_row 44 $line(vssg)
-via1 [sx xmbb_row 44] $line(vssg)
 
-foreach {name y side rail} [list xmba_lower $ya1 top 27.2 xmba_upper $ya2 bottom 33.6] {
-    if {$side eq "top"} {
-        device $name sky130_fd_pr__nfet_01v8_lvt 46.5 $y 1.5 1.7 24 1 0
-        set sign 1
-    } else {
-        device $name sky130_fd_pr__nfet_01v8_lvt 46.5 $y 1.5 1.7 24 0 1
-        set sign -1
+    bridge_strap bridge_up [expr {$yu + 0.8}] [expr {$yu + 4.2}] {0 2 4 6 8 10 12} [expr {[sx bridge_up 0] - 0.2}] [expr {[sx xmst 4] + 0.2}]
+    bridge_strap bridge_up [expr {$yu - 4.2}] [expr {$yu - 0.8}] {1 3 5} [expr {[sx bridge_up 1] - 0.2}] [expr {[sx bridge_up 5] + 0.2}]
+    bridge_strap bridge_up [expr {$yu - 4.2}] [expr {$yu - 0.8}] {7 9 11} [expr {[sx bridge_up 7] - 0.2}] [expr {[sx bridge_up 11] + 0.2}]
+    bridge_strap bridge_dn [expr {$yd + 0.8}] [expr {$yd + 4.2}] {1 3 5} [expr {[sx bridge_dn 1] - 0.2}] [expr {[sx bridge_dn 5] + 0.2}]
+    bridge_strap bridge_dn [expr {$yd + 0.8}] [expr {$yd + 4.2}] {7 9 11} [expr {[sx bridge_dn 7] - 0.2}] [expr {[sx bridge_dn 11] + 0.2}]
+    bridge_strap bridge_dn [expr {$yd - 4.2}] [expr {$yd - 0.8}] {0 2 4 6 8 10 12} [expr {[sx bridge_dn 0] - 0.2}] $br(botr)
+    foreach name {outp outn} first {1 7} {
+        set xo [expr {([sx bridge_up $first] + [sx bridge_up [expr {$first + 4}]]) / 2.0}]
+        set br($name) $xo
+        vwire m3 $xo [expr {$yd + 0.8}] [expr {$yu - 0.8}] 1.6
+        via2_array $xo [expr {$yu - 2.5}] 3 4
+        via2_array $xo [expr {$yd + 2.5}] 3 4
     }
-    bar $name 0 0 $side
-    tie $name 0 0 $side
-    bar $name 23 23 $side
-    tie $name 24 23 $side
-    set dlist {}
-    for {set u 0} {$u < 11} {incr u} {
-        set f [expr {2 * $u + 1}]
-        if {$side eq "top"} {set k $f} else {set k [expr {$f + 1}]}
-        if {$u == 5} {
-            if {$side eq "top"} {
-                bar $name $f $f $side
-                stub $name $f $line(vg) $side
-                bar $name [expr {$f + 1}] [expr {$f + 1}] $side
-                stub $name [expr {$f + 1}] $line(vgl) $side
-            } else {
-                bar $name $f [expr {$f + 1}] $side
-                stub $name $k $line(vgl) $side
-            }
-            continue
+
+    # steering switch gates and topb strap
+    bar xmst 1 3 top
+    bar xmst 0 2 bottom
+    set xl [expr {[sx xmst 0] - 0.45}]
+    rect m1 $xl [expr {[gy xmst top] - 0.115}] [gx xmst 1] [expr {[gy xmst top] + 0.115}]
+    rect m1 $xl [expr {[gy xmst bottom] - 0.115}] [gx xmst 0] [expr {[gy xmst bottom] + 0.115}]
+    vwire m1 $xl [gy xmst bottom] [gy xmst top] 0.26
+    stub xmst 3 $br(lob)
+    bar xmsd 0 0
+    stub xmsd 0 $br(lo)
+    foreach k {0 2 4} {
+        for {set y [expr {$yu + 1.2}]} {$y < $yu + 4.0} {set y [expr {$y + 0.5}]} {via1 [sx xmst $k] $y}
+    }
+    set ytb [expr {$yu - 2.5}]
+    rect m2 [expr {[sx xmst 1] - 0.2}] [expr {$ytb - 1.5}] [expr {[sx xmsd 0] + 0.2}] [expr {$ytb + 1.5}]
+    foreach k {1 3} {
+        for {set y [expr {$ytb - 1.1}]} {$y < $ytb + 1.3} {set y [expr {$y + 0.5}]} {via1 [sx xmst $k] $y}
+    }
+    for {set y [expr {$ytb - 1.1}]} {$y < $ytb + 1.3} {set y [expr {$y + 0.5}]} {via1 [sx xmsd 0] $y}
+    set br(topb) $ytb
+
+    # xmsd's source straight down to the substrate band
+    extend xmsd 1 0.6
+    via2_array $br(topx) [expr {$yu + 2.5}] 2 4
+}
+
+# bottom device: one row of xmbb over two rows of xmba, two-finger units sharing their
+# drain strip, sources to substrate bands; the replica's fingers sit in the centre unit
+# of each row: xmrbb beside the held-off xmrbz, xmrba beside one xmrbc, two xmrbc
+proc bottom_device {} {
+    global bot br
+    set x $bot(x)
+    device xmbb sky130_fd_pr__nfet_01v8_lvt $x $bot(yb) 6.4 0.6 44 1 0
+    dummies xmbb top
+    set drains {}
+    for {set u 0} {$u < 21} {incr u} {
+        set k [expr {2 * $u + 2}]
+        if {$u != 10} {lappend drains $k}
+        if {$u % 3 == 0 && $u != 10} {stub xmbb [expr {$k - 1}] $bot(vgx)}
+    }
+    bar xmbb 1 20
+    bar xmbb 23 42
+    bar xmbb 21 21
+    bar xmbb 22 22
+    stub xmbb 21 $bot(vgx)
+    stub xmbb 22 $bot(vssg)
+    stub xmbb 42 $bot(vgx)
+    hwire m2 $bot(vgx) [gx xmbb 1] [expr {max($bot(vgxr), [gx xmbb 42])}]
+    hwire m2 $bot(vssg) [gx xmbb 22] [sx xmbb 44]
+    extend xmbb 44 $bot(vssg)
+    via1 [sx xmbb 44] $bot(vssg)
+
+    # sources down to the substrate band, drains on the bridge's bot strap
+    foreach k [concat 0 44 [alternate 1 43]] {extend xmbb $k 0.6}
+    foreach k $drains {
+        for {set y [expr {$br(dn) - 3.8}]} {$y < $br(dn) - 1.0} {set y [expr {$y + 0.5}]} {via1 [sx xmbb $k] $y}
+    }
+    set ypad [expr {$bot(yb) + 2.2}]
+    via1 [sx xmbb 22] $ypad
+    via2 [sx xmbb 22] $ypad
+
+    tap_band psd psc [expr {$x - 24.1}] $bot(tap1) [expr {$bot(colr) - 0.6}] [expr {$bot(tap1) + 0.5}]
+    tap_band psd psc [expr {$x - 24.1}] $bot(tap2) [expr {$bot(colr) - 0.6}] [expr {$bot(tap2) + 0.5}]
+    vwire m1 [expr {$bot(colr) - 0.75}] 0.6 [expr {$bot(tap2) + 0.25}] 0.3
+
+    foreach {name y side rail} [list xmba_lower $bot(ya1) top [expr {$bot(tap1) + 0.5}] xmba_upper $bot(ya2) bottom $bot(tap2)] {
+        if {$side eq "top"} {
+            device $name sky130_fd_pr__nfet_01v8_lvt $x $y 1.5 1.7 24 1 0
+            set sign 1
+        } else {
+            device $name sky130_fd_pr__nfet_01v8_lvt $x $y 1.5 1.7 24 0 1
+            set sign -1
         }
-        lappend dlist [expr {$f + 1}]
-        bar $name $f [expr {$f + 1}] $side
-        stub $name $k $line(vg) $side
+        dummies $name $side
+        set dlist {}
+        for {set u 0} {$u < 11} {incr u} {
+            set f [expr {2 * $u + 1}]
+            if {$u == 5} {
+                if {$side eq "top"} {
+                    bar $name $f $f $side
+                    stub $name $f $bot(vg) $side
+                    bar $name [expr {$f + 1}] [expr {$f + 1}] $side
+                    stub $name [expr {$f + 1}] $bot(vgl) $side
+                } else {
+                    bar $name $f [expr {$f + 1}] $side
+                    stub $name [expr {$f + 1}] $bot(vgl) $side
+                }
+                continue
+            }
+            lappend dlist [expr {$f + 1}]
+            if {$u % 3 == 0} {stub $name $f $bot(vg) $side}
+        }
+        bar $name 1 10 $side
+        bar $name 13 22 $side
+        stub $name 22 $bot(vg) $side
+        foreach k [concat 0 24 [alternate 1 23]] {extend $name $k $rail}
+        strap $name [expr {$y + 0.35 * $sign}] $dlist 0.3 $bot(coll) $bot(colr)
+        strap $name [expr {$y - 0.35 * $sign}] {12} 0.3
+        foreach xc [list $bot(coll) $bot(colr)] {via2 $xc [expr {$y + 0.35 * $sign}]}
+        via2 [sx $name 12] [expr {$y - 0.35 * $sign}]
+        lappend bot(rboty) [expr {$y - 0.35 * $sign}]
     }
-    for {set k 1} {$k < 24} {incr k 2} {extend $name $k $rail}
-    extend $name 0 $rail
-    extend $name 24 $rail
-    strap $name [expr {$y + 0.35 * $sign}] $dlist 0.3 [expr {$xbot - 0.5}]
-    via2 $xbot [expr {$y + 0.35 * $sign}]
-    strap $name [expr {$y - 0.35 * $sign}] {12} 0.3 $xrbot
+    hwire m2 $bot(vg) [gx xmba_lower 1] [expr {max($bot(vgr), [gx xmba_lower 22])}]
+    hwire m2 $bot(vgl) [gx xmba_lower 12] $bot(vglr)
+
+    # xmba drains join the bot strap through two met3 columns
+    foreach xc [list $bot(coll) $bot(colr)] {
+        vwire m3 $xc [expr {$br(dn) - 3.4}] $bot(ya2) 0.5
+        via2 $xc [expr {$br(dn) - 3.4}]
+        via2 $xc [expr {$br(dn) - 1.6}]
+    }
+    lappend bot(rboty) $ypad
 }
-tap_band psd psc 22.2 26.9 70.9 27.5
-hwire m2 $line(vg) [sx xmba_lower 0] 75.4
-hwire m2 $line(vgl) [sx xmba_lower 0] 76.2
-vwire m3 $xbot [expr {$ydn - 4.0}] [expr {$yb1 + 0.2}] 1.0
 
-# replica load, halves side by side
-# xrrh on the left, xrl4 to xrl1 in a serpentine
-# channel lines cross the end contacts and take a via on their own net
-resistor xrrh sky130_fd_pr__res_high_po_1p41 23.5 16.0 7.56
-resistor xrl4 sky130_fd_pr__res_high_po_2p85 27.1 13.755 3.13
-resistor xrl3 sky130_fd_pr__res_high_po_2p85 31.35 13.755 3.13
-resistor xrl2 sky130_fd_pr__res_high_po_2p85 35.6 13.755 3.13
-resistor xrl1 sky130_fd_pr__res_high_po_2p85 39.85 13.755 3.13
-rect m1 23.5 10.17 27.1 11.0
-rect m1 27.1 16.3 31.35 17.34
-rect m1 31.35 10.17 35.6 11.0
-rect m1 35.6 16.3 39.85 17.34
-resistor xrc sky130_fd_pr__res_high_po_0p35 43.0 13.32 17.45
+# replica load: xrrh on the left, xrl4 to xrl1 in a serpentine, joined by m1 at their ends
+proc replica_load {} {
+    global rl chan
+    set yb $rl(bottom)
+    set yh [expr {$yb + 5.83}]
+    set yl [expr {$yb + 3.585}]
+    resistor xrrh sky130_fd_pr__res_high_po_1p41 $rl(xh) $yh 7.56
+    foreach name {xrl4 xrl3 xrl2 xrl1} x $rl(xl) {
+        resistor $name sky130_fd_pr__res_high_po_2p85 $x $yl 3.13
+    }
+    lassign $rl(xl) x4 x3 x2 x1
+    set ytop [expr {$yl + 3.585}]
+    rect m1 $rl(xh) $yb $x4 [expr {$yb + 0.8}]
+    rect m1 $x4 [expr {$ytop - 0.8}] $x3 $ytop
+    rect m1 $x3 $yb $x2 [expr {$yb + 0.8}]
+    rect m1 $x2 [expr {$ytop - 0.8}] $x1 $ytop
+    rect m1 $x1 $yb [expr {$rl(rlox) + 0.13}] [expr {$yb + 0.8}]
 
-# switch row
-set yn1 19.5
-set line(lob) 22.35
-set line(lo) 22.85
-set line(vdd) 23.35
-set line(vbp2) 23.85
-set chan(vss) 8.6
-set chan(rbot) 9.1
-set chan(vbp) 9.6
-set chan(vcp) 10.1
-set chan(rlo) 10.6
-set chan(mid) 11.1
-set chan(sense) 11.6
-set chan(rtop) 12.1
-set chan(lob) 12.6
-set chan(vbx) 13.1
-set chan(vcx) 13.6
-set chan(vgx) 14.1
-set chan(vg) 14.6
-set chan(vgl) 15.1
-set chan(tap1) 16.1
-set chan(rhi) 19.8
+    # ends to the channel lines
+    vwire m1 $rl(midx) [expr {$yb + 0.4}] $chan(mid) 0.26
+    via1 $rl(midx) $chan(mid)
+    vwire m1 $rl(rlox) [expr {$yb + 0.4}] $chan(rlo) 0.26
+    via1 $rl(rlox) $chan(rlo)
+    via1 [expr {($x2 + $x1) / 2.0}] $chan(tap1)
+    via1 $rl(xh) $chan(rhi)
+    global chanx
+    lappend chanx(mid) $rl(midx)
+    lappend chanx(rlo) $rl(rlox)
+    lappend chanx(tap1) [expr {($x2 + $x1) / 2.0}]
+    lappend chanx(rhi) $rl(xh)
+}
 
-set switches {
+# small nmos switches in one row, gates down to their lines, strips up to the channel lines
+proc switch_row {} {
+    global sw chan chanx
+    set x $sw(x)
+    foreach {name model w gate nets} $sw(devices) {
+        device $name $model $x $sw(y) $w 0.15 1 0 1
+        bar $name 0 0 bottom
+        stub $name 0 $sw($gate) bottom
+        foreach k {0 1} net $nets {
+            extend $name $k $chan($net)
+            via1 [sx $name $k] $chan($net)
+            lappend chanx($net) [sx $name $k]
+        }
+        set x [expr {$x + $sw(pitch)}]
+    }
+    foreach gate {vdd lo lob en enb} {
+        hwire m2 $sw($gate) $sw(linel) $sw(liner)
+    }
+}
+
+# each channel line runs between its outermost connections
+proc chan_lines {} {
+    global chan chanx
+    foreach net [array names chanx] {
+        set xs $chanx($net)
+        hwire m2 $chan($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+}
+
+# nmos bias master and the amplifier's folding sinks and cascodes
+proc bias_nmos {} {
+    global nb
+    device xmb1 sky130_fd_pr__nfet_01v8 $nb(x) $nb(yb1) 4 4 5 1 0
+    device xmb0 sky130_fd_pr__nfet_01v8 $nb(x) $nb(yb0) 4 4 4 0 1
+    bar xmb1 0 4 top
+    bar xmb0 0 3 bottom
+    stub xmb1 2 $nb(ibias0) top
+    stub xmb0 2 $nb(ibias0) bottom
+    foreach k {0 2 4} {extend xmb1 $k 0.6}
+    foreach k {0 2 4} {extend xmb0 $k $nb(tap0)}
+    tap_band psd psc [expr {[sx xmb1 0] - 0.2}] $nb(tap0) [expr {[sx xmb1 5] + 0.2}] [expr {$nb(tap0) + 0.5}]
+    strap xmb1 [expr {$nb(yb1) + 1.0}] {1 3 5} 0.3 $nb(nb1x)
+    strap xmb0 [expr {$nb(yb0) - 1.0}] {1 3} 0.3 $nb(nb0x)
+    hwire m2 $nb(ibias0) $nb(ibiasx) [gx xmb0 2]
+    via2 $nb(ibiasx) $nb(ibias0)
+
+    # cascodes of the master, the folding cascodes and the vcn diode in one row
+    set y $nb(yk)
+    device xmk0 sky130_fd_pr__nfet_01v8_lvt $nb(xk0) $y 4 0.5 4 1 0
+    device xmk1 sky130_fd_pr__nfet_01v8_lvt $nb(xk1) $y 4 0.5 5 1 0
+    device xmkp sky130_fd_pr__nfet_01v8_lvt $nb(xkp) $y 2 0.5 1 1 0
+    device xmkm sky130_fd_pr__nfet_01v8_lvt $nb(xkm) $y 2 0.5 1 1 0
+    device xmnd sky130_fd_pr__nfet_01v8_lvt $nb(xnd) $y 0.8 8 1 1 0
+    bar xmk0 0 3
+    bar xmk1 0 4
+    stub xmk0 0 $nb(ibias1)
+    stub xmk1 4 $nb(ibias1)
+    tie xmk0 3 2
+    foreach name {xmkp xmkm} {
+        bar $name 0 0
+        stub $name 0 $nb(vcn)
+    }
+    bar xmnd 0 0
+    tie xmnd 1 0
+    stub xmnd 0 $nb(vcn)
+    extend xmnd 0 $nb(tap0)
+    hwire m2 $nb(ibias1) [gx xmk0 0] [gx xmk1 4]
+    hwire m2 $nb(vcn) $nb(vcnx) [gx xmnd 0]
+    via2 $nb(vcnx) $nb(vcn)
+
+    strap xmk0 [expr {$y - 1.2}] {0 2 4} 0.3 {} $nb(nb0x)
+    strap xmk1 [expr {$y - 0.6}] {0 2 4} 0.3 {} $nb(nb1x)
+    strap xmk1 [expr {$y + 0.6}] {1 3 5} 0.3 $nb(vcpx)
+    strap xmk0 [expr {$y + 1.2}] {1 3} 0.3 $nb(ibiasx)
+    riser $nb(nb0x) [list [expr {$nb(yb0) - 1.0}] [expr {$y - 1.2}]] 0.4
+    riser $nb(nb1x) [list [expr {$nb(yb1) + 1.0}] [expr {$y - 0.6}]] 0.4
+
+    # folding cascodes: sources from the sinks, drains to the loads and to vg
+    extend xmkp 0 $nb(fpk)
+    via1 [sx xmkp 0] $nb(fpk)
+    hwire m2 $nb(fpk) $nb(fpx) [sx xmkp 0]
+    via2 $nb(fpx) $nb(fpk)
+    extend xmkm 0 $nb(fmk)
+    via1 [sx xmkm 0] $nb(fmk)
+    hwire m2 $nb(fmk) $nb(fmx) [sx xmkm 0]
+    via2 $nb(fmx) $nb(fmk)
+    strap xmkp $y {1} 0.3 $nb(nlx)
+    via2 $nb(nlx) $y
+    strap xmkm $y {1} 0.3 {} $nb(vgx)
+    via2 $nb(vgx) $y
+
+    # folding sinks, facing rows in common centroid
+    foreach {name y side order band} [list sink_lower $nb(ys1) top {fp fm} $nb(tap1) sink_upper $nb(ys2) bottom {fm fp} $nb(tap2)] {
+        if {$side eq "top"} {
+            device $name sky130_fd_pr__nfet_01v8 $nb(xs) $y 4.9 4 6 1 0
+        } else {
+            device $name sky130_fd_pr__nfet_01v8 $nb(xs) $y 4.9 4 6 0 1
+        }
+        dummies $name $side
+        bar $name 1 4 $side
+        stub $name 2 $nb(ibias2) $side
+        foreach k {0 1 3 5 6} {extend $name $k $band}
+        tap_band psd psc [expr {[sx $name 0] - 0.2}] [expr {min($band, $band + ($side eq "top" ? -0.5 : 0.5))}] \
+            [expr {[sx $name 6] + 0.2}] [expr {max($band, $band + ($side eq "top" ? -0.5 : 0.5))}]
+        foreach net $order k {2 4} {
+            if {$net eq "fp"} {
+                strap $name [expr {$y + $nb(fpdy)}] [list $k] 0.3 $nb(fpx)
+                via2 $nb(fpx) [expr {$y + $nb(fpdy)}]
+            } else {
+                strap $name [expr {$y - 1.0}] [list $k] 0.3 $nb(fmx)
+                via2 $nb(fmx) [expr {$y - 1.0}]
+            }
+        }
+    }
+    hwire m2 $nb(ibias2) [gx sink_lower 2] $nb(ibiasx)
+    via2 $nb(ibiasx) $nb(ibias2)
+}
+
+# small pmos devices in two rows facing a shared set of lines: the lower row's
+# strips go up to them, the upper row's down
+proc pmos_rows {} {
+    global pr
+    foreach {row side} {lower bottom upper top} {
+        foreach {name model x w l nf gate nets} $pr($row) {
+            if {$side eq "bottom"} {
+                device $name $model $x [expr {$pr(y$row)}] $w $l $nf 0 1
+            } else {
+                device $name $model $x [expr {$pr(y$row)}] $w $l $nf 1 0
+            }
+            bar $name 0 [expr {$nf - 1}] $side
+            if {$gate eq "tie"} {
+                tie $name 0 0 $side
+            } else {
+                stub $name 0 $pr(gate,$gate) $side
+            }
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [lindex $nets $k]
+                extend $name $k $pr(line,$net)
+                via1 [sx $name $k] $pr(line,$net)
+            }
+        }
+    }
+    foreach net $pr(lines) {
+        hwire m2 $pr(line,$net) $pr(left) $pr(end,$net)
+    }
+    foreach gate {vbp vcp} {
+        hwire m2 $pr(gate,$gate) $pr(gatel,$gate) $pr(gater,$gate)
+    }
+    foreach gate {en lo lob} {
+        hwire m2 $pr(gate,$gate) $pr(left) $pr(logicr)
+    }
+}
+
+# amplifier pair, common centroid ABBA between end dummies, in its own well at the tail
+proc amplifier_pair {} {
+    global pair pr
+    set y $pair(y)
+    device pair sky130_fd_pr__pfet_01v8_lvt $pair(x) $y 15 2 10 1 0
+    dummies pair top
+    foreach u {0 1 2 3} net {fp fm fm fp} {
+        set f [expr {2 * $u + 1}]
+        bar pair $f [expr {$f + 1}]
+        if {$net eq "fp"} {
+            stub pair $f $pair(sense)
+            strap pair $pair(fp) [list [expr {$f + 1}]] 0.4 $pair(fpx)
+        } else {
+            stub pair $f $pair(vcmref)
+            strap pair $pair(fm) [list [expr {$f + 1}]] 0.4 $pair(fmx)
+        }
+    }
+    via2 $pair(fpx) $pair(fp)
+    via2 $pair(fmx) $pair(fm)
+    strap pair $pr(line,tail) {0 1 3 5 7 9 10} 0.4 $pr(tailx) $pair(welr)
+    hwire m2 $pair(sense) $pair(sensex) [gx pair 7]
+    hwire m2 $pair(vcmref) [gx pair 1] $pair(welr)
+    rect nwell $pair(well) [expr {$y - 8.5}] [expr {$pair(welr) + 0.6}] [expr {$y + 8.2}]
+    foreach x [list [expr {$pair(well) + 0.4}] [expr {$pair(welr) - 0.2}]] {
+        tap_band nsd nsc $x [expr {$y - 7.7}] [expr {$x + 0.41}] [expr {$y + 7.7}]
+        via1 [expr {$x + 0.205}] $pr(line,tail)
+    }
+}
+
+load tx_drv
+box values 0 0 0 0
+
+# floorplan: the current source on top, cascodes, small pmos and the amplifier pair
+# below it, then the bridge, the bottom device, the replica and the nmos bias
+set src(x) 51.5
+set src(y1) 53.3
+set src(y2) 58.8
+set src(y3) 64.3
+set src(y4) 69.8
+set src(gate1) 56.05
+set src(gate2) 67.05
+set src(nsax) 1.0
+set src(nsbx) 2.4
+set src(rsax) 3.6
+set src(vddx) 97.6
+foreach net {vdd nsa nsb rsa} {set src(${net}y) {}}
+
+set cas(y) 40.5
+set cas(xa) 9.6
+set cas(xr) 15.0
+set cas(xb) 27.6
+set cas(vcp) 49.45
+set cas(vcpx) 4.5
+set cas(nsa) 47.0
+set cas(rsa) 46.0
+set cas(nsb) 45.0
+set cas(top) 34.0
+set cas(rtop) 35.5
+set cas(topb) 34.0
+set cas(rtopx) 15.0
+set cas(topbx) 17.6
+
+set br(x) 6.6
+set br(dn) 6.3
+set br(up) 18.3
+set br(a) 12.55
+set br(ab) 12.05
+set br(stx) 14.2
+set br(sdx) 16.6
+set br(topx) 11.2
+set br(lob) 31.2
+set br(lo) 31.7
+
+set bot(x) 43.5
+set bot(yb) 5.0
+set bot(vgx) 9.05
+set bot(vssg) 9.55
+set bot(tap1) 9.9
+set bot(ya1) 11.5
+set bot(vgl) 12.95
+set bot(vg) 13.45
+set bot(ya2) 14.89
+set bot(tap2) 16.0
+set bot(coll) [expr {$bot(x) - 24.7}]
+set bot(colr) [expr {$bot(x) + 24.7}]
+set bot(rboty) {}
+set br(botr) [expr {$bot(colr) + 0.3}]
+
+# risers between the bottom device, the switch row and the pmos rows
+set x(vgx) 61.4
+set x(vg) 62.2
+set x(vgl) 63.0
+set x(vbp) 63.8
+set x(vss) 65.6
+set x(sense) 67.2
+set bot(vgxr) $x(vgx)
+set bot(vgr) $x(vg)
+set bot(vglr) $x(vgl)
+
+set chan(tap1) 23.97
+set chan(mid) 24.47
+set chan(rlo) 24.97
+set chan(rbot) 25.47
+set chan(vss) 25.97
+set chan(sense) 26.47
+set chan(rtop) 26.97
+set chan(vgx) 27.47
+set chan(vg) 27.97
+set chan(rhi) 28.66
+set chan(vgl) 29.66
+set chan(ibias) 29.16
+set chan(lob) 30.16
+set chan(enb) 30.66
+
+set rl(bottom) 17.2
+set rl(xh) 20.5
+set rl(xl) {24.1 28.35 32.6 36.85}
+set rl(midx) 22.3
+set rl(rlox) 38.6
+set rl(right) 42.0
+
+# logic risers beside the switch row
+set x(lo) 39.3
+set x(lob) 40.1
+set x(en) 40.9
+set x(enb) 41.7
+
+set sw(x) 43.0
+set sw(pitch) 1.55
+set sw(y) 22.0
+set sw(vdd) 17.1
+set sw(lo) 17.6
+set sw(lob) 18.1
+set sw(en) 18.6
+set sw(enb) 19.1
+set sw(linel) $x(lo)
+set sw(liner) 65.0
+set sw(devices) {
     xmru sky130_fd_pr__nfet_01v8 1.5 vdd {rtop rhi}
     xmtf sky130_fd_pr__nfet_01v8 1 lob {sense mid}
     xmtl sky130_fd_pr__nfet_01v8 1 lo {sense tap1}
@@ -584,313 +801,233 @@ set switches {
     xmre1 sky130_fd_pr__nfet_01v8 1.6 lo {rlo rbot}
     xmre2 sky130_fd_pr__nfet_01v8 1.6 lo {rlo rbot}
     xmre3 sky130_fd_pr__nfet_01v8 1.6 lo {rlo rbot}
-    xmln sky130_fd_pr__nfet_01v8 0.5 lo {lob vss}
-    xmyn sky130_fd_pr__nfet_01v8_lvt 4 lob {vbx vbp}
-    xmxn sky130_fd_pr__nfet_01v8 1 lob {vcx vcp}
     xmgn sky130_fd_pr__nfet_01v8_lvt 4 lob {vgx vg}
     xmgd sky130_fd_pr__nfet_01v8 1 lo {vgx vss}
     xmhn sky130_fd_pr__nfet_01v8_lvt 2 lo {vgl vg}
     xmhd sky130_fd_pr__nfet_01v8 1 lob {vgl vss}
-}
-set x 45.3
-foreach {name model w gate nets} $switches {
-    device $name $model $x $yn1 $w 0.15 1
-    bar $name 0 0
-    stub $name 0 $line($gate)
-    foreach k {0 1} net $nets {
-        extend $name $k $chan($net)
-        via1 [sx $name $k] $chan($net)
-    }
-    set x [expr {$x + 1.6}]
+    xmln sky130_fd_pr__nfet_01v8 0.5 lo {lob vss}
+    xmen sky130_fd_pr__nfet_01v8 0.5 en {enb vss}
+    xmoi sky130_fd_pr__nfet_01v8 1 enb {ibias vss}
+    xmog sky130_fd_pr__nfet_01v8 1 enb {vg vss}
 }
 
-# channel lines
-set xvss 44.0
-hwire m2 $line(lob) [sx xmtf 0] 73.0
-hwire m2 $line(lo) [sx xmtl 0] 72.2
-hwire m2 $line(vdd) 45.3 71.4
-hwire m2 $line(vbp2) 42.0 43.0
-via1 43.0 $line(vbp2)
-riser 42.0 [list $chan(vbp) $line(vbp2)] 0.4
-hwire m2 $chan(vss) $xvss [sx xmhd 1]
-hwire m2 $chan(rbot) $xrbot [sx xmre3 1]
-hwire m2 $chan(vbp) 6.6 [sx xmyn 1]
-hwire m2 $chan(vcp) 8.2 [sx xmxn 1]
-hwire m2 $chan(rlo) 40.6 [sx xmre3 0]
-via1 40.6 $chan(rlo)
-hwire m2 $chan(mid) 23.5 [sx xmtf 1]
-via1 23.5 $chan(mid)
-hwire m2 $chan(sense) [sx xmtf 0] 77.0
-hwire m2 $chan(rtop) 5.8 [sx xmru 0]
-hwire m2 $chan(lob) [sx xmln 0] 73.0
-hwire m2 $chan(vbx) 7.4 [sx xmyn 0]
-hwire m2 $chan(vcx) 9.0 [sx xmxn 0]
-hwire m2 $chan(vgx) [sx xmgn 0] 74.6
-hwire m2 $chan(vg) [sx xmgn 1] 75.4
-hwire m2 $chan(vgl) [sx xmhn 0] 76.2
-hwire m2 $chan(tap1) 39.85 [sx xmtl 1]
-via1 39.85 $chan(tap1)
-hwire m2 $chan(rhi) 23.5 [sx xmru 1]
-via1 23.5 $chan(rhi)
+set nb(x) 85.4
+set nb(yb1) 3.4
+set nb(yb0) 9.3
+set nb(ibias0) 6.25
+set nb(tap0) 11.8
+set nb(yk) 14.9
+set nb(ibias1) 17.75
+set nb(vcn) 18.25
+set nb(xk0) 75.5
+set nb(xk1) 80.5
+set nb(xkp) 84.5
+set nb(xkm) 86.5
+set nb(xnd) 92.5
+set nb(fpk) 13.1
+set nb(fmk) 12.6
+set nb(ys1) 22.0
+set nb(ys2) 28.3
+set nb(ibias2) 25.15
+set nb(tap1) 19.25
+set nb(tap2) 31.05
+set nb(xs) 85.4
+set nb(fpx) 69.4
+set nb(fpdy) 1.4
+set nb(fmx) 70.2
+set nb(vcpx) 71.8
+set nb(ibiasx) 73.2
+set nb(vcnx) 74.0
+set nb(nlx) 74.8
+set nb(nb0x) 78.0
+set nb(nb1x) 83.3
+set nb(vgx) 87.7
+set x(xrc) 71.0
+set x(xrcy) 12.2
 
-# vss spine
-vwire m1 $xvss 0.5 27.2 0.26
-via1 $xvss $chan(vss)
-
-# bias row
-set yn2 5.0
-set line(ibias) 7.35
-device xmk0 sky130_fd_pr__nfet_01v8_lvt 47.0 $yn2 4 0.5 4
-device xmb0 sky130_fd_pr__nfet_01v8 54.0 $yn2 2 2 4
-device xmk1 sky130_fd_pr__nfet_01v8_lvt 61.5 $yn2 4 0.5 5
-device xmb1 sky130_fd_pr__nfet_01v8 70.2 $yn2 2 2 5
-foreach name {xmk0 xmb0 xmk1 xmb1} {
-    bar $name 0 [expr {[g $name nf] - 1}]
-    stub $name 0 $line(ibias)
+set pr(ylower) 35.6
+set pr(yupper) 46.2
+set pr(lower) {
+    xmrm sky130_fd_pr__pfet_01v8_lvt 40.5 3.5 1.75 1 vbp {vdd nrm}
+    xmrc sky130_fd_pr__pfet_01v8_lvt 43.5 4 0.35 2 vcp {vbp nrm vbp}
+    xmat sky130_fd_pr__pfet_01v8_lvt 46.5 4.4 1.75 1 vbp {vdd tail}
+    xmnb sky130_fd_pr__pfet_01v8_lvt 49.5 0.6 1.75 1 vbp {vcn vdd}
+    loads sky130_fd_pr__pfet_01v8_lvt 57.5 5 5 2 tie {nl vdd vg}
 }
-tie xmk0 0 0
-strap xmk0 [expr {$yn2 - 0.45}] {0 2 4}
-strap xmk0 [expr {$yn2 + 0.45}] {1 3} 0.3 {} [sx xmb0 3]
-strap xmb0 [expr {$yn2 + 0.45}] {1 3}
-strap xmk1 3.6 {0 2 4} 0.3 43.0
-via1 43.0 3.6
-riser 43.0 [list 3.6 $chan(vcp)] 0.4
-strap xmk1 [expr {$yn2 + 0.45}] {1 3 5} 0.3 {} [sx xmb1 4]
-strap xmb1 [expr {$yn2 + 0.45}] {0 2 4}
-foreach k {0 2 4} {extend xmb0 $k 0.5}
-foreach k {1 3 5} {extend xmb1 $k 0.5}
-hwire m2 $line(ibias) [gx xmk0 0] 77.8
-
-# folding cascodes, sinks and pmos pair
-set ym 8.5
-set line(vcn) 10.35
-set xfp 79.0
-set xfm 79.8
-device xmkm sky130_fd_pr__nfet_01v8_lvt 80.6 $ym 2 0.5 1
-device xmkp sky130_fd_pr__nfet_01v8_lvt 82.6 $ym 2 0.5 1
-device xmnd sky130_fd_pr__nfet_01v8_lvt 88.0 $ym 0.8 8 1
-foreach name {xmkm xmkp xmnd} {
-    bar $name 0 0
-    stub $name 0 $line(vcn)
+set pr(upper) {
+    xmov sky130_fd_pr__pfet_01v8 53.5 1 0.15 1 en {vbp vdd}
+    xmei sky130_fd_pr__pfet_01v8 54.7 1 0.15 1 en {enb vdd}
+    xmli sky130_fd_pr__pfet_01v8 55.9 1 0.15 1 lo {lob vdd}
+    xmgp sky130_fd_pr__pfet_01v8_lvt 59.0 4 0.35 2 lo {vgx vg vgx}
+    xmhp sky130_fd_pr__pfet_01v8_lvt 61.2 4 0.35 1 lob {vgl vg}
 }
-tie xmnd 0 0
-extend xmnd 1 0.5
-hwire m2 $line(vcn) 73.8 [gx xmnd 0]
-strap xmkm [expr {$ym - 0.5}] {0} 0.3 75.4
-strap xmkm $ym {1} 0.3 $xfm
-strap xmkp [expr {$ym + 0.5}] {1} 0.3 $xfp
-strap xmkp [expr {$ym - 0.5}] {0} 0.3 {} 103.4
-
-# folding sinks, facing rows
-set yk1 14.61
-set yk2 20.0
-set line(ibias2) 17.3
-foreach {name y side order band} [list sink_lower $yk1 top {fp fm} 12.04 sink_upper $yk2 bottom {fm fp} 22.57] {
-    if {$side eq "top"} {
-        device $name sky130_fd_pr__nfet_01v8 90.25 $y 4 4 6 1 0
-    } else {
-        device $name sky130_fd_pr__nfet_01v8 90.25 $y 4 4 6 0 1
-    }
-    bar $name 0 0 $side
-    tie $name 0 0 $side
-    bar $name 5 5 $side
-    tie $name 6 5 $side
-    bar $name 1 4 $side
-    stub $name 2 $line(ibias2) $side
-    foreach k {0 1 3 5 6} {extend $name $k $band}
-    foreach net $order k {2 4} {
-        if {$net eq "fp"} {
-            strap $name [expr {$y + 0.5}] [list $k] 0.3 $xfp
-        } else {
-            strap $name [expr {$y - 0.5}] [list $k] 0.3 $xfm
-        }
-    }
+set pr(lines) {vdd nrm vbp vcn nl vg enb lob vgx vgl}
+set y 38.6
+foreach net $pr(lines) {
+    set pr(line,$net) $y
+    set y [expr {$y + 0.5}]
 }
-tap_band psd psc 77.3 11.74 103.2 12.34
-tap_band psd psc 77.3 22.27 103.2 22.87
-vwire m1 [sx sink_lower 6] 0.5 22.57 0.23
-riser 77.8 [list $line(ibias) $line(ibias2)] 0.4
-hwire m2 $line(ibias2) 77.8 [gx sink_upper 2]
+set pr(line,tail) 36.0
+foreach net $pr(lines) {set pr(end,$net) $x(vbp)}
+set pr(end,vdd) $src(vddx)
+set pr(end,vcn) $nb(vcnx)
+set pr(end,nl) $nb(nlx)
+set pr(end,vg) $nb(vgx)
+set pr(gate,vbp) 32.2
+set pr(gate,vcp) 32.7
+set pr(gate,en) 49.0
+set pr(gate,lo) 49.5
+set pr(gate,lob) 50.0
+set pr(gatel,vbp) 40.5
+set pr(gater,vbp) $x(vbp)
+set pr(gatel,vcp) $cas(vcpx)
+set pr(gater,vcp) $nb(vcpx)
+set pr(left) 38.3
+set pr(logicr) 63.0
+set pr(right) 97.6
+set pr(tailx) 47.0
 
-# amplifier pair, common centroid ABBA between end dummies
-set ypair 31.6
-set line(sense) [expr {$ypair + 8.35}]
-set line(vcmref) [expr {$ypair + 8.85}]
-device pair sky130_fd_pr__pfet_01v8_lvt 90.5 $ypair 15 2 10
-bar pair 0 0
-tie pair 0 0
-bar pair 9 9
-tie pair 10 9
-foreach u {0 1 2 3} net {fp fm fm fp} {
-    set f [expr {2 * $u + 1}]
-    bar pair $f [expr {$f + 1}]
-    if {$net eq "fp"} {
-        stub pair $f $line(sense)
-        strap pair $ypair [list [expr {$f + 1}]] 0.4 $xfp
-    } else {
-        stub pair $f $line(vcmref)
-        strap pair [expr {$ypair + 1.0}] [list [expr {$f + 1}]] 0.4 $xfm
-    }
+set pair(x) 81.8
+set pair(y) 40.8
+set pair(sense) 49.2
+set pair(vcmref) 49.7
+set pair(fp) 45.0
+set pair(fm) 46.0
+set pair(fpx) $nb(fpx)
+set pair(fmx) $nb(fmx)
+set pair(sensex) $x(sense)
+set pair(well) 66.2
+set pair(welr) 96.8
+
+set mim(x) 25.0
+set mim(y) 61.0
+set mim(vgy) 50.2
+
+source_array
+cascodes
+bridge
+bottom_device
+replica_load
+switch_row
+bias_nmos
+pmos_rows
+amplifier_pair
+
+# wells and taps
+rect nwell 0.0 31.6 64.9 50.9
+rect nwell 4.6 50.9 98.4 73.0
+tap_band nsd nsc 5.0 72.2 97.4 72.61
+tap_band nsd nsc 5.0 60.95 97.4 61.36
+tap_band psd psc 0.0 0.0 98.4 0.6
+tap_band nsd nsc 38.3 32.2 38.71 48.0
+via1 38.505 $pr(line,vdd)
+
+# drains of the cascodes down to the bridge, the steering switches and the replica
+vwire m3 $br(topx) [expr {$br(up) + 1.5}] $cas(top) 1.2
+foreach dx {-0.5 0 0.5} {via2 [expr {$br(topx) + $dx}] $cas(top)}
+rect m2 [sx xmsd 0] [expr {$br(topb) - 1.5}] [expr {$cas(topbx) + 0.2}] [expr {$br(topb) + 1.5}]
+riser $cas(topbx) [list $br(topb) $cas(topb)] 0.5
+lappend chanx(rtop) $cas(rtopx)
+riser $cas(rtopx) [list $chan(rtop) $cas(rtop)] 0.5
+
+# vcp: cascode gates, the reference cascode, xrc and xmk1
+riser $cas(vcpx) [list $pr(gate,vcp) $cas(vcp)] 0.4
+set xrcb [expr {$x(xrcy) - 10.6}]
+set xrct [expr {$x(xrcy) + 10.6}]
+resistor xrc sky130_fd_pr__res_high_po_0p35 $x(xrc) $x(xrcy) 17.45
+via1 $x(xrc) $xrcb
+hwire m2 $xrcb $x(xrc) $nb(vcpx)
+riser $nb(vcpx) [list $xrcb [expr {$nb(yk) + 0.6}] $pr(gate,vcp)] 0.4
+
+# vbp: source gates, reference, amplifier tail, xmnb, xmov and xrc
+via1 $x(xrc) $xrct
+hwire m2 $xrct $x(vbp) $x(xrc)
+riser $x(vbp) [list $xrct $pr(gate,vbp) $pr(line,vbp) $src(gate1) $src(gate2)] 0.4
+
+# bottom gates between the bottom device, the switch row and the pmos rows
+riser $x(vgx) [list $bot(vgx) $chan(vgx) $pr(line,vgx)] 0.4
+riser $x(vgl) [list $bot(vgl) $chan(vgl) $pr(line,vgl)] 0.4
+riser $x(vg) [list $bot(vg) $chan(vg) $pr(line,vg)] 0.4
+vwire m3 $x(vg) $pr(line,vg) $mim(vgy) 0.4
+riser $nb(vgx) [list $nb(yk) $pr(line,vg)] 0.4
+riser $nb(vcnx) [list $nb(vcn) $pr(line,vcn)] 0.4
+riser $nb(nlx) [list $nb(yk) $pr(line,nl)] 0.4
+riser [sx xmbb 22] [concat $bot(rboty) $chan(rbot)] 0.4
+lappend chanx(rbot) [sx xmbb 22]
+
+# folding nodes, sense and ibias
+riser $nb(fpx) [list $nb(fpk) [expr {$nb(ys1) + $nb(fpdy)}] [expr {$nb(ys2) + $nb(fpdy)}] $pair(fp)] 0.4
+riser $nb(fmx) [list $nb(fmk) [expr {$nb(ys1) - 1.0}] [expr {$nb(ys2) - 1.0}] $pair(fm)] 0.4
+lappend chanx(sense) $x(sense)
+riser $x(sense) [list $chan(sense) $pair(sense)] 0.4
+lappend chanx(ibias) $nb(ibiasx)
+riser $nb(ibiasx) [list $nb(ibias0) [expr {$nb(yk) + 1.2}] $nb(ibias2) $chan(ibias)] 0.4
+
+# logic lines
+hwire m2 $br(lob) [gx xmst 3] $x(lob)
+hwire m2 $br(lo) [gx xmsd 0] $x(lo)
+lappend chanx(lob) $x(lob)
+lappend chanx(enb) $x(enb)
+riser $x(lo) [list $sw(lo) $br(lo) $pr(gate,lo)] 0.4
+riser $x(lob) [list $sw(lob) $chan(lob) $br(lob) $pr(line,lob) $pr(gate,lob)] 0.4
+riser $x(en) [list $sw(en) $pr(gate,en)] 0.4
+riser $x(enb) [list $sw(enb) $chan(enb) $pr(line,enb)] 0.4
+
+foreach net {vgx vg vgl} {lappend chanx($net) $x($net)}
+
+# vss: substrate bands, the chan line, the sink bands and the capacitor's bottom plate
+via1 $x(vss) 0.3
+vwire m1 97.0 0.6 [expr {$nb(tap0) + 0.5}] 0.3
+rect m1 96.0 $nb(tap0) 97.15 [expr {$nb(tap0) + 0.5}]
+foreach y [list [expr {$nb(tap1) - 0.25}] [expr {$nb(tap2) + 0.25}]] {
+    hwire m2 $y $x(vss) 98.0
+    for {set xv 73.0} {$xv < 98.0} {set xv [expr {$xv + 2.0}]} {via1 $xv $y}
 }
-strap pair [expr {$ypair - 3.0}] {0 1 3 5 7 9 10} 0.6 78.4 102.6
-via1 78.4 [expr {$ypair - 3.0}]
-via1 102.6 [expr {$ypair - 3.0}]
-hwire m2 $line(sense) 77.0 [gx pair 7]
-hwire m2 $line(vcmref) [gx pair 3] 102.0
-riser 77.0 [list $chan(sense) $line(sense)] 0.4
-riser $xfp [list [expr {$ym + 0.5}] [expr {$yk1 + 0.5}] [expr {$yk2 + 0.5}] $ypair] 0.4
-riser $xfm [list $ym [expr {$yk1 - 0.5}] [expr {$yk2 - 0.5}] [expr {$ypair + 1.0}]] 0.4
-rect nwell 77.95 23.4 103.05 40.0
-tap_band nsd nsc 78.2 23.9 78.61 39.5
-tap_band nsd nsc 102.39 23.9 102.8 39.5
+lappend chanx(vss) $x(vss)
+riser $x(vss) [list 0.3 [expr {$nb(tap1) - 0.25}] $chan(vss) [expr {$nb(tap2) + 0.25}] $mim(y)] 0.4
 
-# amplifier tail and loads
-device xmat sky130_fd_pr__pfet_01v8_lvt 84.0 [expr {$yr1 + 0.2}] 4.4 1.75 1
-bar xmat 0 0
-stub xmat 0 $midline(vbp)
-strap xmat [expr {$yr1 - 1.1}] {1}
-strap xmat [expr {$yr1 + 0.9}] {0}
-set xtail [sx xmat 0]
-riser $xtail [list [expr {$ypair - 3.0}] [expr {$yr1 + 0.9}]] 0.4
-device loads sky130_fd_pr__pfet_01v8_lvt 95.0 [expr {$yr1 + 0.5}] 5 5 2
-bar loads 0 1
-tie loads 0 0
-strap loads [expr {$yr1 - 1.1}] {1}
-strap loads [expr {$yr1 + 0.9}] {0} 0.3 {} 103.4
-strap loads [expr {$yr1 + 1.7}] {2} 0.3 75.4
-
-# risers between nmos and pmos lines
-riser 71.4 [list $line(vdd) [expr {$ys - 1.1}]] 0.4
-riser 72.2 [list $line(lo) $midline(lo)] 0.4
-riser 73.0 [list $chan(lob) $line(lob) $midline(lob) $topline(lob)] 0.4
-riser 73.8 [list $line(vcn) $topline(vcn)] 0.4
-riser 74.6 [list $chan(vgx) $line(vgx) $topline(vgx)] 0.4
-riser 75.4 [list [expr {$ym - 0.5}] $chan(vg) $line(vg) [expr {$yr1 + 1.7}] $topline(vg)] 0.4
-riser 76.2 [list $chan(vgl) $line(vgl) $topline(vgl)] 0.4
-riser 103.4 [list [expr {$ym - 0.5}] [expr {$yr1 + 0.9}]] 0.4
-riser $xrbot [list $chan(rbot) [expr {$ya1 - 0.35}] [expr {$ya2 + 0.35}] [expr {$yb1 + 1.5}]] 0.4
-foreach {net x} {rtop 5.8 vbp 6.6 vbx 7.4 vcp 8.2 vcx 9.0} {
-    set riserx($net) $x
+# vdd: source rows, pmos rows, the replica's switches and the well taps
+hwire m2 $sw(vdd) $sw(linel) $src(vddx)
+foreach y [concat $src(vddy) $pr(line,vdd) $sw(vdd) 72.4] {
+    via2 [expr {$src(vddx) - 0.25}] $y
+    via2 [expr {$src(vddx) + 0.25}] $y
 }
+via1 [expr {$src(vddx) - 0.25}] 72.4
+vwire m3 $src(vddx) $sw(vdd) 72.4 1.0
 
-# left risers
-# nsa and nsb take two via2 at each cascode strap, 0.75 mA
-proc twin {x y} {
-    via2 [expr {$x - 0.25}] $y
-    via2 [expr {$x + 0.25}] $y
-}
-set xrise(nsa) 2.5
-set xrise(nsb) 3.8
-set xrise(rsa) 4.9
-set ysrc {}
-foreach row {src1 src2 src3 src4} {lappend ysrc [lindex $srcrow($row) 0]}
-foreach net {nsa nsb} {
-    set ys_net {}
-    foreach y $ysrc {
-        lappend ys_net [expr {$y + $strapy($net)}]
-        via2 $xrise($net) [expr {$y + $strapy($net)}]
-    }
-    foreach y [list $yc1 $yc2] {
-        lappend ys_net [expr {$y + $casy($net)}]
-        twin $xrise($net) [expr {$y + $casy($net)}]
-    }
-    vwire m3 $xrise($net) [tcl::mathfunc::min {*}$ys_net] [tcl::mathfunc::max {*}$ys_net] 0.4
-}
-riser $xrise(rsa) [list [expr {[lindex $srcrow(src2) 0] + $strapy(rsa)}] \
-    [expr {[lindex $srcrow(src3) 0] + $strapy(rsa)}] [expr {$yc1 + $casy(rsa)}] [expr {$yc2 + $casy(rsa)}]] 0.4
-riser $riserx(rtop) [list $chan(rtop) [expr {$yc1 + $casy(rtop)}] [expr {$yc2 + $casy(rtop)}]] 0.4
-riser $riserx(vbp) [list $chan(vbp) $gateline(src1,vbp) $gateline(src3,vbp)] 0.4
-riser $riserx(vbx) [list $chan(vbx) $gateline(src1,vbx) $gateline(src3,vbx)] 0.4
-riser $riserx(vcp) [list $chan(vcp) $gateline(cas,vcp)] 0.4
-riser $riserx(vcx) [list $chan(vcx) $gateline(cas,vcx)] 0.4
-
-# top: 2 mA in 1.2 um met3, 8.2 mA at 6.8 mA/um
-vwire m3 $xtop [expr {$yup + 1.75}] [expr {$yc2 + $casy(top)}] 1.2
-foreach y [list $yc1 $yc2] {
-    foreach dx {-0.5 0 0.5} {via2 [expr {$xtop + $dx}] [expr {$y + $casy(top)}]}
-}
-
-# right risers
-riser 90.5 [list $gateline(src3,vbp) $midline(vbp) $topline(vbp)] 0.4
-riser 91.3 [list $gateline(src3,vbx) $topline(vbx)] 0.4
-riser 77.7 [list $gateline(cas,vcp) $topline(vcp)] 0.4
-hwire m2 $topline(vcx) 70.3 73.5
-riser 70.3 [list $gateline(cas,vcx) $topline(vcx)] 0.4
-
-# vdd: 2.1 mA in 1 um met3 (6.8 mA), two via2 a source row
-set xvdd 101.7
-set yvdd {}
-foreach row {src1 src2 src3 src4} {lappend yvdd [expr {[lindex $srcrow($row) 0] + $strapy(vdd)}]}
-lappend yvdd [expr {$yr1 - 1.1}] $topline(vdd)
-foreach y $yvdd {twin $xvdd $y}
-vwire m3 $xvdd [tcl::mathfunc::min {*}$yvdd] [tcl::mathfunc::max {*}$yvdd] 1.0
-
-# vdd well and taps
-# tap and li alone where strips cross
-proc tap_li {x1 y1 x2 y2} {
-    rect nsd $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    rect nsc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-}
-rect nwell 10.0 43.7 102.3 77.3
-tap_band nsd nsc 10.4 44.0 101.91 44.41
-tap_band nsd nsc 101.5 44.0 101.91 77.01
-tap_band nsd nsc 80.5 65.2 80.91 69.0
-via1 80.705 [expr {$yr1 - 1.1}]
-tap_li 10.4 75.5 71.8 75.91
-tap_li 72.3 76.6 101.91 77.01
-for {set k 0} {$k <= 44} {incr k} {
-    if {$k % 2 == 1 || $k == 0 || $k == 44} {extend src1 $k 44.2}
-}
-foreach y $yvdd {
-    if {$y < 80} {via1 101.705 $y}
-}
-
-# substrate band
-tap_band psd psc 0.0 0.2 103.4 0.8
-
-# vss return of the bottom device
-# band 33.6 takes up to 2 mA: 0.6 um of m1 and an m2 overlay carry 1.7 mA each, the 1 um
-# met3 rail 6.8 mA, with six via1 and six via2 down to the rail
-hwire m2 33.6 22.5 70.6 0.6
-for {set x 23.0} {$x < 67.0} {set x [expr {$x + 1.0}]} {via1 $x 33.6}
-hwire m3 33.6 67.9 70.6 0.6
-foreach x {68.0 68.5 69.0 69.5 70.0 70.5} {
-    via1 $x 33.6
-    via2 $x 33.6
-}
-foreach y {0.5 27.2} {
-    foreach x {69.6 70.1 70.6} {
-        via1 $x $y
-        via2 $x $y
-    }
-}
-vwire m3 70.3 0.7 33.6 1.0
-
-# compensation cap over the source array
+# compensation capacitor over the source array; the kit's generator brings the
+# bottom plate up to a metal4 strip on its right edge, so the top plate leaves downwards
 load tx_drv_xcc
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 20 l 20}]
 load tx_drv
-box values 31.0um 54.5um 31.0um 54.5um
+box values $mim(x)um $mim(y)um $mim(x)um $mim(y)um
 getcell tx_drv_xcc child 0 0
-vwire m4 30.0 60.0 66.0 0.6
-hwire m4 66.0 30.0 75.4 0.6
-via3 75.4 66.0
-vwire m3 30.0 33.6 46.0 0.4
-via1 30.0 33.6
-via2 30.0 33.6
+vwire m4 [expr {$mim(x) - 2.0}] $mim(vgy) [expr {$mim(y) - 9.0}] 0.6
+hwire m4 $mim(vgy) [expr {$mim(x) - 2.0}] $x(vg) 0.6
+via3 $x(vg) $mim(vgy)
+hwire m4 $mim(y) [expr {$mim(x) + 10.7}] $x(vss) 0.6
+via3 $x(vss) $mim(y)
+
+chan_lines
+
+# well and substrate taps within 15 um of every device
+tap_band nsd nsc 5.0 32.6 5.41 48.4
+tap_band nsd nsc 16.1 32.6 16.51 48.4
+tap_band nsd nsc 64.0 32.6 64.41 48.4
+tap_band psd psc 1.0 0.6 1.41 24.0
 
 # ports
-label_port a m2 11.0 $line(a)
-label_port ab m2 11.0 $line(ab)
-label_port outp m3 $xout(outp) 27.0
-label_port outn m3 $xout(outn) 27.0
-label_port ibias m2 76.0 $line(ibias)
-label_port vcmref m2 101.5 $line(vcmref)
-label_port lo m2 70.0 $line(lo)
-label_port vdd m3 $xvdd 60.0
-label_port vss m3 70.3 15.0
+label_port a m2 [expr {$br(x) - 4.0}] $br(a)
+label_port ab m2 [expr {$br(x) - 4.0}] $br(ab)
+label_port outp m3 $br(outp) $br(up)
+label_port outn m3 $br(outn) $br(up)
+label_port ibias m3 $nb(ibiasx) 28.0
+label_port vcmref m2 [expr {$pair(welr) - 0.5}] $pair(vcmref)
+label_port lo m3 $x(lo) 30.0
+label_port en m3 $x(en) 30.0
+label_port vdd m3 $src(vddx) 60.0
+label_port vss m3 $x(vss) 5.0
 
 select top cell
 gds write tx_drv
