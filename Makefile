@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PLOT_OPTIONS ?=
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all stim layout pictures plots signoff crossings prelayout test clean
+.PHONY: all stim layout pictures plots signoff crossings prelayout resistance test clean
 
 all: signoff
 
@@ -41,6 +41,10 @@ signoff: stim layout
 
 crossings: stim layout
 	signoff run crossings/crossings.toml
+
+# tx_drv extracted with wire resistance, tx_dc at the five corners (outside CI)
+resistance: stim layout
+	signoff run resistance/tx_drv.toml -j 2
 
 # the lane on its schematics alone, for the schematic column of the README's results
 prelayout: stim

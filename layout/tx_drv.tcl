@@ -751,6 +751,7 @@ set x(vgl) 63.0
 set x(vbp) 63.8
 set x(vss) 65.6
 set x(sense) 67.2
+set x(vdd) 52.0
 set bot(vgxr) $x(vgx)
 set bot(vgr) $x(vg)
 set bot(vglr) $x(vgl)
@@ -976,7 +977,15 @@ riser $x(enb) [list $sw(enb) $chan(enb) $pr(line,enb)] 0.4
 foreach net {vgx vg vgl} {lappend chanx($net) $x($net)}
 
 # vss: substrate bands, the chan line, the sink bands and the capacitor's bottom plate
-via1 $x(vss) 0.3
+# the port sits on the substrate band where the bottom device's return meets the riser,
+# so the nmos bias row to its right carries none of the 2 mA return
+foreach dx {-0.5 0 0.5} {
+    via1 [expr {$x(vss) + $dx}] 0.3
+    via2 [expr {$x(vss) + $dx}] 0.3
+}
+rect m3 [expr {$x(vss) - 0.75}] 0.05 [expr {$x(vss) + 0.75}] 0.55
+hwire m2 0.3 19.5 [expr {$x(vss) + 0.5}] 0.5
+for {set xv 20.0} {$xv < $x(vss) - 0.6} {set xv [expr {$xv + 1.0}]} {via1 $xv 0.3}
 vwire m1 97.0 0.6 [expr {$nb(tap0) + 0.5}] 0.3
 rect m1 96.0 $nb(tap0) 97.15 [expr {$nb(tap0) + 0.5}]
 foreach y [list [expr {$nb(tap1) - 0.25}] [expr {$nb(tap2) + 0.25}]] {
@@ -986,14 +995,25 @@ foreach y [list [expr {$nb(tap1) - 0.25}] [expr {$nb(tap2) + 0.25}]] {
 lappend chanx(vss) $x(vss)
 riser $x(vss) [list 0.3 [expr {$nb(tap1) - 0.25}] $chan(vss) [expr {$nb(tap2) + 0.25}] $mim(y)] 0.4
 
-# vdd: source rows, pmos rows, the replica's switches and the well taps
+# vdd: fed at the middle of the source rows, each row's m2 strap doubled in m3 where the
+# capacitor and the risers leave room; the reference sees the array's own supply within 0.5 mV
 hwire m2 $sw(vdd) $sw(linel) $src(vddx)
-foreach y [concat $src(vddy) $pr(line,vdd) $sw(vdd) 72.4] {
-    via2 [expr {$src(vddx) - 0.25}] $y
-    via2 [expr {$src(vddx) + 0.25}] $y
+foreach xv [list $x(vdd) $src(vddx)] {
+    foreach y [concat $src(vddy) $pr(line,vdd) $sw(vdd) 72.4] {
+        via2 [expr {$xv - 0.25}] $y
+        via2 [expr {$xv + 0.25}] $y
+    }
+    via1 [expr {$xv - 0.25}] 72.4
+    via1 [expr {$xv + 0.25}] 72.4
 }
-via1 [expr {$src(vddx) - 0.25}] 72.4
-vwire m3 $src(vddx) $sw(vdd) 72.4 1.0
+vwire m3 $x(vdd) $sw(vdd) 72.4 1.2
+vwire m3 $src(vddx) $pr(line,vdd) 72.4 1.0
+foreach y $src(vddy) {
+    foreach {x1 x2} {37.5 62.8 66.7 97.1} {
+        hwire m3 $y $x1 $x2 0.8
+        for {set xv [expr {$x1 + 0.5}]} {$xv < $x2} {set xv [expr {$xv + 3.0}]} {via2 $xv $y}
+    }
+}
 
 # compensation capacitor over the source array; the kit's generator brings the
 # bottom plate up to a metal4 strip on its right edge, so the top plate leaves downwards
@@ -1026,8 +1046,8 @@ label_port ibias m3 $nb(ibiasx) 28.0
 label_port vcmref m2 [expr {$pair(welr) - 0.5}] $pair(vcmref)
 label_port lo m3 $x(lo) 30.0
 label_port en m3 $x(en) 30.0
-label_port vdd m3 $src(vddx) 60.0
-label_port vss m3 $x(vss) 5.0
+label_port vdd m3 $x(vdd) 45.0
+label_port vss m1 [expr {$x(vss) + 1.7}] 0.3
 
 select top cell
 gds write tx_drv
