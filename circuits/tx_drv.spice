@@ -42,7 +42,7 @@ xmdp outp ab bot vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=
 
 * bottom device, in triode as a resistor that the loop sets
 xmba bot vg vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.7 nf=1 m=40 mult=40 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ alone with lo; w/l 0.9 lifts vg with lo, so the part stays in triode at 0.17 V at ff_cold and the lo-mode plant gain stays low; 2.6 um2 a finger
-xmbb bot vgx vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.6 nf=1 m=40 mult=40 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ off with lo; w/l 10.7 holds vg near 1 V at ss_hot, and 3.8 um2 a finger for the replica's match
+xmbb bot vgx vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.4 nf=1 m=40 mult=40 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ off with lo; w/l 16 keeps vg under 1.1 V at ss_hot once the return path's wiring is counted, and 2.6 um2 a finger for the replica's match
 
 * bottom gates of the fingers that lo turns off
 xmgn vgx lob vg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold and wide: in series with the gates of xmbb and xmrbb inside the loop
@@ -61,8 +61,8 @@ xrl1 tap1 rlo vss sky130_fd_pr__res_high_po_2p85 l=3.13 $ as xrl4
 xmrd rlo vdd rbot vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1/40 of a switch; 1.6 um makes up for the narrow finger's higher threshold
 xmre rlo lo rbot vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 m=3 mult=3 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ with lo, three more fingers of xmrd
 xmrba rbot vg vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.7 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one finger of xmba
-xmrbb rbot vgx vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.6 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ one finger of xmbb
-xmrbz rbot vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.6 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ held off: it shares xmrbb's drain strip in the middle of the xmbb row
+xmrbb rbot vgx vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ one finger of xmbb
+xmrbz rbot vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ held off: it shares xmrbb's drain strip in the middle of the xmbb row
 xmrbc rbot vgl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.7 nf=1 m=3 mult=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ with lo, three more fingers of xmba
 
 * replica gates that only lo turns on

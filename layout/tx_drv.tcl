@@ -197,7 +197,7 @@ proc alternate {first last} {
 
 # current source, 4 rows of 21 two-finger units sharing their drain strip, with the
 # replica's units in the centre and a dummy unit on vdd opposite each
-# A xmsa, B xmsb, R xmrs, D dummy; odd strips are vdd, every active gate is vbp
+# A xmsa, B xmsb, R xmrs, D dummy, odd strips on vdd, every active gate on vbp
 proc source_array {} {
     global src
     set pattern(1) {B A B A B B B B A B D B A B B B B A B B B}
@@ -384,12 +384,12 @@ proc bridge {} {
 }
 
 # bottom device: one row of xmbb over two rows of xmba, two-finger units sharing their
-# drain strip, sources to substrate bands; the replica's fingers sit in the centre unit
-# of each row: xmrbb beside the held-off xmrbz, xmrba beside one xmrbc, two xmrbc
+# drain strip, sources to substrate bands, and the replica's fingers in the centre unit
+# of each row (xmrbb beside the held-off xmrbz, xmrba beside one xmrbc, two xmrbc)
 proc bottom_device {} {
     global bot br
     set x $bot(x)
-    device xmbb sky130_fd_pr__nfet_01v8_lvt $x $bot(yb) 6.4 0.6 44 1 0
+    device xmbb sky130_fd_pr__nfet_01v8_lvt $x $bot(yb) 6.4 0.4 44 1 0
     dummies xmbb top
     set drains {}
     for {set u 0} {$u < 21} {incr u} {
@@ -976,9 +976,8 @@ riser $x(enb) [list $sw(enb) $chan(enb) $pr(line,enb)] 0.4
 
 foreach net {vgx vg vgl} {lappend chanx($net) $x($net)}
 
-# vss: substrate bands, the chan line, the sink bands and the capacitor's bottom plate
-# the port sits on the substrate band where the bottom device's return meets the riser,
-# so the nmos bias row to its right carries none of the 2 mA return
+# vss, with the port on the substrate band where the bottom device's return meets its riser,
+# so that the nmos bias to its right carries none of the 2 mA return
 foreach dx {-0.5 0 0.5} {
     via1 [expr {$x(vss) + $dx}] 0.3
     via2 [expr {$x(vss) + $dx}] 0.3
@@ -995,8 +994,8 @@ foreach y [list [expr {$nb(tap1) - 0.25}] [expr {$nb(tap2) + 0.25}]] {
 lappend chanx(vss) $x(vss)
 riser $x(vss) [list 0.3 [expr {$nb(tap1) - 0.25}] $chan(vss) [expr {$nb(tap2) + 0.25}] $mim(y)] 0.4
 
-# vdd: fed at the middle of the source rows, each row's m2 strap doubled in m3 where the
-# capacitor and the risers leave room; the reference sees the array's own supply within 0.5 mV
+# vdd enters at the middle of the source rows, and each row's m2 strap is doubled in m3 where
+# the capacitor and the risers leave room, so the rows see the reference's supply within 0.5 mV
 hwire m2 $sw(vdd) $sw(linel) $src(vddx)
 foreach xv [list $x(vdd) $src(vddx)] {
     foreach y [concat $src(vddy) $pr(line,vdd) $sw(vdd) 72.4] {
@@ -1015,8 +1014,9 @@ foreach y $src(vddy) {
     }
 }
 
-# compensation capacitor over the source array; the kit's generator brings the
-# bottom plate up to a metal4 strip on its right edge, so the top plate leaves downwards
+# compensation capacitor over the source array
+# the kit's generator brings the bottom plate up to a metal4 strip on its right edge, so the
+# top plate's wire leaves downwards
 load tx_drv_xcc
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 20 l 20}]
