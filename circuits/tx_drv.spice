@@ -26,7 +26,7 @@ xmrc vbp vcp nrm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 m=2 mult=2 ad=1
 * threshold shift follows the instance width, so that they match the replica's fingers
 xmsa nsa vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1.75 nf=1 m=40 mult=40 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 0.5 mA, always on; w/l 2 at 6.1 um2 a finger halves the replica's current error against w/l 16 of the same area, and vsg reaches 1.1 V at sf_cold with the bias cascode still saturated
 xmca top vcp nsa vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one finger for four source fingers; shortest low-threshold length, since the long source fingers make the cascode's mismatch negligible
-xmsb nsb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1.75 nf=1 m=120 mult=120 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 1.5 mA, off with lo
+xmsb nsb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1.75 nf=1 m=120 mult=120 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 1.5 mA, steered to vss with lo
 xmcb topb vcp nsb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 m=30 mult=30 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmca
 
 * lo steers the switched fingers' current to vss at their cascode drains, so the
