@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PLOT_OPTIONS ?=
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all stim layout pictures plots signoff crossings stretch prelayout test clean
+.PHONY: all stim layout pictures plots signoff crossings stretch prelayout resistance test clean
 
 all: signoff
 
@@ -45,6 +45,10 @@ crossings: stim layout
 # the project's stretch rows, outside CI
 stretch: stim layout
 	signoff run stretch/stretch.toml
+
+# tx_drv extracted with wire resistance, tx_dc at the five corners (outside CI)
+resistance: stim layout
+	signoff run resistance/tx_drv.toml
 
 # the lane on its schematics alone, for the schematic column of the README's results
 prelayout: stim
