@@ -278,3 +278,49 @@ def settled_from(values, reference, band):
     if outside[-1] == len(values) - 1:
         return None
     return int(outside[-1]) + 1
+
+
+# transmitter bits
+
+def bit_phase(time, differential, t0, tb, windows):
+    """Circular mean, in [0, tb), of the differential's zero crossings in the windows after the t0 grid; None without one."""
+    found = [
+        crossings(time, differential, 0.0, direction, start, stop)
+        for start, stop in windows for direction in (RISING, FALLING)
+    ]
+    found = np.concatenate(found)
+    if len(found) == 0:
+        return None
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (found - t0) / tb)))
+    return float((angle / (2 * np.pi) * tb) % tb)
+
+
+def bit_levels(time, differential, common, starts, tb, settled=(0.25, 0.75)):
+    """Mean differential over the settled part of each bit, and mean common mode over the whole bit."""
+    first, last = settled
+    levels = np.array([time_mean(time, differential, start + first * tb, start + last * tb) for start in starts])
+    commons = np.array([time_mean(time, common, start, start + tb) for start in starts])
+    return levels, commons
+
+
+def data_lag(levels, bits, pins, lags):
+    """Lag, among lags, at which the pins' bits pins (numbers on the data grid) best carry bits in their sign."""
+    best = None
+    for lag in lags:
+        numbers = np.asarray(pins) - lag
+        if numbers[0] < 0 or numbers[-1] >= len(bits):
+            raise ValueError(f"pin bits {pins[0]} to {pins[-1]} at lag {lag} fall outside the {len(bits)} data bits")
+        score = np.sum(np.where(bits[numbers] == 1, 1.0, -1.0) * levels)
+        if best is None or score > best[0]:
+            best = (score, lag)
+    return best[1]
+
+
+def within_from(inside):
+    """Index from which every entry is true, or None if the last is not."""
+    outside = np.nonzero(~np.asarray(inside, dtype=bool))[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(inside) - 1:
+        return None
+    return int(outside[-1]) + 1

@@ -308,3 +308,75 @@ def test_settled_from():
     assert measure.settled_from([0.3, 0.205, 0.25, 0.2, 0.2], 0.2, 0.01) == 3
     assert measure.settled_from([0.2, 0.2, 0.2], 0.2, 0.01) == 0
     assert measure.settled_from([0.3, 0.2, 0.18], 0.2, 0.01) is None
+
+
+# transmitter bits
+
+def square(time, starts, levels, edge=20e-12):
+    """Levels[k] from starts[k], each change over edge centred on its start."""
+    return ramps(time, [(start - edge / 2, level) for start, level in zip(starts[1:], levels[1:])], levels[0], edge)
+
+
+@pytest.mark.parametrize("phase", [0.3e-9, 1.9e-9, 2.45e-9])
+def test_bit_phase(phase):
+    time = np.arange(0, 200e-9, 5e-12)
+    bits = prbs_bits()[:70]
+    starts = T0 + np.arange(len(bits)) * TB + phase
+    differential = square(time, starts, np.where(bits == 1, 0.2, -0.2))
+    found = measure.bit_phase(time, differential, T0, TB, [(50e-9, 100e-9), (120e-9, 170e-9)])
+    assert found == pytest.approx(phase, abs=1e-12)
+
+
+def test_bit_phase_across_the_bit_boundary():
+    # crossings at 0.1 ns before and after the boundary average to it, not to the middle of the bit
+    time = np.arange(0, 100e-9, 5e-12)
+    bits = np.arange(39)
+    starts = T0 + bits * TB + np.where(bits % 2 == 0, 0.1e-9, -0.1e-9)
+    differential = square(time, starts, np.where(bits % 2 == 0, 0.2, -0.2))
+    found = measure.bit_phase(time, differential, T0, TB, [(T0, 99e-9)])
+    assert min(found, TB - found) == pytest.approx(0, abs=1e-12)
+
+
+def test_bit_phase_without_a_crossing():
+    time = np.linspace(0, 100e-9, 1001)
+    assert measure.bit_phase(time, np.full_like(time, 0.1), T0, TB, [(0, 100e-9)]) is None
+    assert measure.bit_phase(time, np.sin(time / 10e-9), T0, TB, [(40e-9, 60e-9)]) is None
+
+
+def test_bit_levels():
+    # each bit overshoots by half over its first fifth and its common mode steps by 10 mV a bit
+    time = np.arange(0, 60e-9, 5e-12)
+    levels = np.array([0.2, -0.2, -0.15, 0.25, 0.2, -0.2])
+    commons = np.array([0.2, 0.21, 0.22, 0.23, 0.24, 0.25])
+    starts = 10e-9 + np.arange(6) * TB
+    differential = square(time, starts, levels, edge=5e-12)
+    for start, level in zip(starts, levels):
+        differential += 0.5 * level * np.clip(1 - (time - start) / (0.2 * TB), 0, 1) * (time >= start)
+    common = square(time, starts, commons, edge=5e-12)
+    found, mean_commons = measure.bit_levels(time, differential, common, starts[1:], TB)
+    assert found == pytest.approx(levels[1:], abs=1e-6)
+    assert mean_commons == pytest.approx(commons[1:], abs=1e-4)
+
+
+@pytest.mark.parametrize("lag", [0, 1, 2])
+def test_data_lag(lag):
+    bits = prbs_bits()
+    pins = np.arange(60, 124)
+    levels = np.where(bits[pins - lag] == 1, 0.2, -0.2) + 0.05
+    assert measure.data_lag(levels, bits, pins, (0, 1, 2)) == lag
+    assert measure.data_lag(levels, bits, pins, (2, 1, 0)) == lag
+
+
+def test_data_lag_outside_the_data():
+    bits = prbs_bits()
+    with pytest.raises(ValueError, match="outside"):
+        measure.data_lag(np.ones(4), bits, np.arange(1, 5), (0, 1, 2))
+    with pytest.raises(ValueError, match="outside"):
+        measure.data_lag(np.ones(4), bits, np.arange(140, 144), (0, 1))
+
+
+def test_within_from():
+    assert measure.within_from([False, True, True]) == 1
+    assert measure.within_from([True, False, True, True]) == 2
+    assert measure.within_from([True, True]) == 0
+    assert measure.within_from([True, True, False]) is None
