@@ -1,6 +1,6 @@
 PYTHON ?= python3
 STIMULI := build/stim/prbs7.inc build/stim/delay.inc build/stim/cm_sweep.inc \
-  build/stim/tx_prbs7.inc build/stim/tx_startup.inc
+  build/stim/tx_prbs7.inc build/stim/tx_startup.inc build/stim/tx_prbs7_long.inc
 LEAVES := rx_term rx_input rx_sum rx_buf tx_pre tx_drv
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)

@@ -16,6 +16,9 @@ RAMP = "1n"
 # settled at most 315 ns after the ramp (ss_hot)
 LEAD_BITS = 560
 
+# PRBS7 for the wake and mode benches: 1 us after en and 66 more bits, or 357 bits, at 400 Mb/s
+TX_LONG_BITS = 466
+
 # ngspice rejects very long PWL lines, so every point gets its own continuation line
 
 
@@ -82,6 +85,13 @@ def tx_prbs7_include():
     )
 
 
+def tx_long_include(count=TX_LONG_BITS):
+    bits = prbs(PRBS_ORDER, count)
+    return f"* prbs7 bits 0 to {count - 1}, 0/1 per bit\n" + pwl_source(
+        "vdata", "ndata", prbs_points(bits, levels=logic_level)
+    )
+
+
 def tx_startup_bits(lead_bits=LEAD_BITS):
     """PRBS7 bits -lead_bits to 142, those before bit 0 taken from the sequence's earlier cycles."""
     period = prbs(PRBS_ORDER, 2**PRBS_ORDER - 1)
@@ -124,6 +134,7 @@ def write_all(folder):
         "cm_sweep.inc": cm_sweep_include(),
         "tx_prbs7.inc": tx_prbs7_include(),
         "tx_startup.inc": tx_startup_include(),
+        "tx_prbs7_long.inc": tx_long_include(),
     }
     for name, text in files.items():
         with open(os.path.join(folder, name), "w") as handle:

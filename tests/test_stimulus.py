@@ -109,6 +109,17 @@ def test_tx_prbs7_include_text():
     assert np.all(np.diff(times) > 0)
 
 
+def test_tx_long_include_text():
+    text = stimulus.tx_long_include()
+    count = stimulus.TX_LONG_BITS
+    assert text.splitlines()[0] == f"* prbs7 bits 0 to {count - 1}, 0/1 per bit"
+    points = pwl_lines(text, "vdata")
+    assert points[0] == ["0", "0"]
+    times = point_times(points, 100e-9, 2.5e-9, 100e-12)
+    assert np.all(np.diff(times) > 0)
+    assert 100e-9 + (count - 5) * 2.5e-9 < times[-1] < 100e-9 + count * 2.5e-9
+
+
 def test_tx_startup_include_text():
     text = stimulus.tx_startup_include()
     lead = stimulus.LEAD_BITS
@@ -176,3 +187,22 @@ def test_tx_startup_include_in_ngspice(tmp_path, ngspice):
     # bit 0 is low after a high bit 126, so the edge into it starts at t0
     assert np.interp(t0 + te / 2, time, data) == pytest.approx(0.5, abs=1e-3)
     assert np.interp(t0 - te, time, data) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_tx_long_include_in_ngspice(tmp_path, ngspice):
+    stimulus.write_all(tmp_path)
+    shutil.copy(CASES / "tx_prbs7_long_source.sp", tmp_path)
+    ngspice("tx_prbs7_long_source.sp", tmp_path)
+
+    time, vectors = read_raw(tmp_path / "tx_prbs7_long_source.raw", 1.27e-6)
+    t0, tb = 100e-9, 2.5e-9
+    count = stimulus.TX_LONG_BITS
+    levels = bit_levels(time, vectors["v(ndata)"], t0, tb, 0, count)
+    assert np.allclose(levels[levels > 0.5], 1.0)
+    assert np.allclose(levels[levels < 0.5], 0.0)
+    received = (levels > 0.5).astype(int)
+    assert np.array_equal(received, prbs(7, count))
+    assert np.array_equal(received[127:254], received[:127])
+
+    # static before t0, whatever the first change
+    assert np.interp([0.0, t0 - 1e-9, t0 + 5 * tb], time, vectors["v(ndata)"]) == pytest.approx([0, 0, 0], abs=1e-9)
