@@ -185,6 +185,16 @@ def check_lane(bench, plan, time, clock, data):
     return result
 
 
+def lane_swing(bench, time, inp, inn, start, stop):
+    """Peak-to-peak differential at the lane's pins, from the medians of its two levels."""
+    low, high = measure.settled_levels(time, inp - inn, start, stop)
+    if low is None or high is None:
+        side = "below" if low is None else "above"
+        note(bench, f"pin differential never goes {side} zero, swing set to 0")
+        return 0.0
+    return high - low
+
+
 def lane_figures(result):
     figure("errors", result.errors)
     figure("bits", result.compared)
@@ -233,7 +243,9 @@ def post_tx_tran(plan, raw):
 
 def post_tx_startup(plan, raw):
     time, vectors = read_raw(raw, plan["tstop"])
-    outp, outn, clock, data = require(vectors, "v(outp)", "v(outn)", "v(rclk)", "v(dout)")
+    outp, outn, inp, inn, clock, data = require(
+        vectors, "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(rclk)", "v(dout)"
+    )
     result = check_lane("tx_startup", plan, time, clock, data)
 
     tb = 1.0 / plan["rate"]
@@ -254,10 +266,14 @@ def post_tx_startup(plan, raw):
     else:
         settle = t0 + (first + settled) * tb - ramp
 
+    start, stop = record_window(time, t0 + plan["preamble"] * tb, t0 + (plan["preamble"] + result.compared) * tb)
+    swing = lane_swing("tx_startup", time, inp, inn, start, stop)
+
     farthest = measure.farthest(from_t0, plan["vcmref"])
     lane_figures(result)
     figure("cm_mv", farthest * 1e3)
     figure("settle_ns", settle * 1e9)
+    figure("swing_mv", swing * 1e3)
 
 
 def post_loopback(plan, raw):
@@ -268,13 +284,7 @@ def post_loopback(plan, raw):
     tb = 1.0 / plan["rate"]
     start = plan["t0"] + plan["preamble"] * tb
     start, stop = record_window(time, start, start + result.compared * tb)
-    low, high = measure.settled_levels(time, inp - inn, start, stop)
-    if low is None or high is None:
-        side = "below" if low is None else "above"
-        note("loopback", f"pin differential never goes {side} zero, swing set to 0")
-        swing = 0.0
-    else:
-        swing = high - low
+    swing = lane_swing("loopback", time, inp, inn, start, stop)
     common = measure.time_mean(time, 0.5 * (inp + inn), start, stop)
 
     lane_figures(result)

@@ -439,11 +439,14 @@ def startup_run(folder, received=None, ramp=START_RAMP, names=None, **options):
     time, inp, inn, clock, data = lane_record(received, step=5e-12, t0=START_T0)
     common = startup_common(time, **options)
     pins = 4 * (inp - inn)
+
+    # the lane's pins see 20 mV more on inp during the preamble, which the swing must leave out
+    early = 0.02 * (time < START_T0 + 16 * TB)
     columns = {
         "time": time, "v(outp)": common + pins / 2, "v(outn)": common - pins / 2,
-        "v(rclk)": clock, "v(clk)": clock, "v(dout)": data,
+        "v(inp)": inp + early, "v(inn)": inn, "v(rclk)": clock, "v(clk)": clock, "v(dout)": data,
     }
-    names = ["time", "v(outp)", "v(outn)", "v(rclk)", "v(dout)"] if names is None else names
+    names = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(rclk)", "v(dout)"] if names is None else names
     write_raw(folder / "tx_startup.raw", names, [columns[name] for name in names])
     write_plan(folder / "plan.txt", {
         "vdd": VDD, "tstop": float(time[-1]), "rate": 1 / TB, "t0": START_T0, "te": TE,
@@ -457,10 +460,11 @@ def test_tx_startup_figures(tmp_path):
     result, figures = run_post("tx_startup", tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    assert set(figures) == {"errors", "bits", "lag", "cm_mv", "settle_ns"}
+    assert set(figures) == {"errors", "bits", "lag", "cm_mv", "settle_ns", "swing_mv"}
     assert (figures["errors"], figures["bits"], figures["lag"]) == (0, 127, 2)
     assert figures["cm_mv"] == pytest.approx(200, abs=0.01)
     assert figures["settle_ns"] == pytest.approx(SETTLE * 1e9, abs=0.01)
+    assert figures["swing_mv"] == pytest.approx(100, abs=0.01)
 
 
 def test_tx_startup_settling_on_the_bit_grid(tmp_path):
@@ -573,7 +577,8 @@ def test_loopback_plan_without_a_key(tmp_path):
 # vector, and how many bytes of whole records the truncated file loses
 UNREADABLE = {
     "tx_tran": (tx_tran_run, ["time", "v(outp)", "v(outn)", "v(termp)", "i(vdd)"], "v(termn)", 6 * 8 * 300),
-    "tx_startup": (startup_run, ["time", "v(outp)", "v(outn)", "v(clk)", "v(dout)"], "v(rclk)", 5 * 8 * 1000),
+    "tx_startup": (startup_run, ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(clk)", "v(dout)"], "v(rclk)",
+                   7 * 8 * 1000),
     "loopback": (loopback_run, ["time", "v(inp)", "v(rclk)", "v(dout)"], "v(inn)", 5 * 8 * 100),
 }
 
