@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -26,8 +27,9 @@ PLAN_KEYS = {
     "tx_tran": TRANSMITTER_KEYS + BIT_KEYS,
     "tx_startup": TRANSMITTER_KEYS + CHECKER_KEYS + ("ramp", "vcmref"),
     "loopback": TRANSMITTER_KEYS + CHECKER_KEYS,
+    "tx_wake": TRANSMITTER_KEYS + ("rate", "t0", "te", "off_start", "off_stop", "settle", "judged", "vcmref"),
 }
-INTEGER_KEYS = ("bits", "preamble", "order", "lag_min", "lag_max", "segments", "periods")
+INTEGER_KEYS = ("bits", "preamble", "order", "lag_min", "lag_max", "segments", "periods", "judged")
 
 
 class PlanError(Exception):
@@ -292,6 +294,108 @@ def post_loopback(plan, raw):
     figure("cm_mv", common * 1e3)
 
 
+# transmitter bits at its own pins
+
+# a bit's swing is the mean of v(outp) - v(outn) over the middle half of the bit, from a quarter to
+# three quarters of a bit after its zero crossing, positive for a one, and its common mode is the mean
+# of (v(outp) + v(outn)) / 2 over the whole bit. The bits lie on the data's grid shifted by the
+# circular mean of the zero crossings in the judged bits, at the data lag whose signs they match best
+
+# the rows' nominal swings and limits, which also mark the bit from which the transmitter has woken
+# or changed mode
+FULL_SWING = 0.2
+LOW_SWING = 0.05
+SWING_LIMIT_PCT = 10.0
+COMMON_MODE_LIMITS = (0.17, 0.23)
+DATA_LAGS = (0, 1, 2)
+
+
+@dataclass
+class Span:
+    change: float
+    judged_from: float
+    nominal: float
+
+
+@dataclass
+class SpanResult:
+    worst_pct: float
+    farthest: float
+    settled: float | None
+    end: float
+
+
+def judge_spans(bench, plan, time, outp, outn, spans):
+    """Judge the bits after each change: worst swing error, common mode farthest from vcmref, and settling."""
+    tb = 1.0 / plan["rate"]
+    t0 = plan["t0"]
+    judged = plan["judged"]
+    differential = outp - outn
+    common = 0.5 * (outp + outn)
+
+    windows = [(span.judged_from, span.judged_from + (judged + 1) * tb) for span in spans]
+    phase = measure.bit_phase(time, differential, t0, tb, windows)
+    if phase is None:
+        note(bench, "no zero crossing in the judged bits, bits taken on the data grid")
+        phase = 0.0
+
+    # pin bit k starts at t0 + k*tb + phase
+    numbers = []
+    for span in spans:
+        first = math.ceil((span.change - t0 - phase) / tb - 1e-6)
+        judged_first = math.ceil((span.judged_from - t0 - phase) / tb - 1e-6)
+        numbers.append((np.arange(first, judged_first + judged), judged_first - first))
+    measured = []
+    for pins, _ in numbers:
+        starts = t0 + pins * tb + phase
+        measured.append(measure.bit_levels(time, differential, common, starts, tb))
+
+    bits = prbs(7, max(int(pins[-1]) + 1 for pins, _ in numbers))
+    judged_pins = np.concatenate([pins[skip:] for pins, skip in numbers])
+    judged_levels = np.concatenate([levels[skip:] for (_, skip), (levels, _) in zip(numbers, measured)])
+    lag = measure.data_lag(judged_levels, bits, judged_pins, DATA_LAGS)
+
+    results = []
+    low, high = COMMON_MODE_LIMITS
+    for span, (pins, skip), (levels, commons) in zip(spans, numbers, measured):
+        data = pins - lag
+        known = data >= 0
+        signs = np.where(bits[np.clip(data, 0, None)] == 1, 1.0, -1.0)
+        error = 100 * np.abs(signs * levels - span.nominal) / span.nominal
+        inside = known & (error <= SWING_LIMIT_PCT) & (commons >= low) & (commons <= high)
+        starts = t0 + pins * tb + phase
+        settled = measure.within_from(inside)
+        results.append(SpanResult(
+            worst_pct=float(np.max(error[skip:])),
+            farthest=float(measure.farthest(commons[skip:], plan["vcmref"])),
+            settled=None if settled is None else float(starts[settled] - span.change),
+            end=float(starts[-1] + tb - span.change),
+        ))
+    return results
+
+
+def settling(bench, what, result):
+    if result.settled is None:
+        note(bench, f"{what} is out of limits in the last judged bit, time set to the end of the judged bits")
+        return result.end
+    return result.settled
+
+
+def post_tx_wake(plan, raw):
+    time, vectors = read_raw(raw, plan["tstop"])
+    outp, outn, current = require(vectors, "v(outp)", "v(outn)", "i(vdd)")
+    off = measure.time_mean(time, -current, plan["off_start"], plan["off_stop"])
+
+    # en rises at t0, when the data starts
+    t0 = plan["t0"]
+    (wake,) = judge_spans("tx_wake", plan, time, outp, outn, [Span(t0, t0 + plan["settle"], FULL_SWING)])
+
+    figure("off_current_ua", off * 1e6)
+    figure("swing_error_pct", wake.worst_pct)
+    figure("cm_mv", wake.farthest * 1e3)
+    figure("wake_ns", settling("tx_wake", "the transmitter", wake) * 1e9)
+
+
 POSTS = {
     "prbs7": post_prbs7,
     "delay": post_delay,
@@ -301,6 +405,7 @@ POSTS = {
     "tx_tran": post_tx_tran,
     "tx_startup": post_tx_startup,
     "loopback": post_loopback,
+    "tx_wake": post_tx_wake,
 }
 
 

@@ -175,3 +175,20 @@ def step_record(rise_delays, fall_delays, levels=LEVELS, invert=(), missing=(), 
     initial = VDD if 0 in invert else 0.0
     output = ramps(time, output_changes, initial, 40e-12)
     return time, cm + differential / 2, cm - differential / 2, output
+
+
+# transmitter bits
+
+def tx_bit_record(swings, commons, t0, phase, stop, lag=0, bits=None, shifts=None, edge=50e-12, step=10e-12):
+    """Pins whose bit k, from t0 + k*TB + phase (+ shifts[k]), carries data bit k - lag at swings[k] and commons[k]."""
+    count = len(swings)
+    bits = prbs(7, count) if bits is None else np.asarray(bits)
+    time = np.arange(0.0, stop + step / 2, step)
+    data = np.array([bits[max(k - lag, 0)] for k in range(count)])
+    levels = np.where(data == 1, 1.0, -1.0) * np.asarray(swings, dtype=float)
+    starts = t0 + np.arange(count) * TB + phase - edge / 2
+    if shifts is not None:
+        starts = starts + np.asarray(shifts)
+    differential = shaped(time, [(start, level, edge) for start, level in zip(starts[1:], levels[1:])], levels[0])
+    common = shaped(time, [(start, level, edge) for start, level in zip(starts[1:], commons[1:])], commons[0])
+    return time, common + differential / 2, common - differential / 2

@@ -6,9 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from onda_rail.prbs import prbs
+from onda_rail.rawfile import read_raw
+
 from synthetic import (
     FALL_AT, LEVELS, RISE_AT, SEG, T0, TB, TE, VDD,
-    glitch, lane_record, prbs_bits, ramps, step_record, tx_record, write_plan, write_raw,
+    glitch, lane_record, prbs_bits, ramps, step_record, tx_bit_record, tx_record, write_plan, write_raw,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -573,12 +576,159 @@ def test_loopback_plan_without_a_key(tmp_path):
     assert_unreadable("loopback", tmp_path, "no lag_max")
 
 
+# wake
+
+WAKE_T0 = 100e-9
+WAKE_SETTLE = 1e-6
+WAKE_STOP = WAKE_T0 + WAKE_SETTLE + 66 * TB
+WAKE_BITS = 466
+PHASE = 1.9e-9
+
+
+def wake_swings():
+    """Swing that rises to 200 mV over 200 bits, so that bit 180 is the first within 10%."""
+    return 0.2 * np.minimum(1.0, (np.arange(WAKE_BITS) + 0.5) / 200)
+
+
+def wake_commons():
+    return 0.2 * np.minimum(1.0, (np.arange(WAKE_BITS) + 0.5) / 190)
+
+
+def wake_run(folder, swings=None, commons=None, phase=PHASE, lag=0, names=None, **options):
+    swings = wake_swings() if swings is None else swings
+    commons = wake_commons() if commons is None else commons
+    time, outp, outn = tx_bit_record(swings, commons, WAKE_T0, phase, WAKE_STOP, lag=lag, **options)
+
+    # 0.4 uA over the last 60 ns with en low, far more before and after, which must not count
+    current = -ramps(time, [(40e-9, 0.4e-6), (WAKE_T0, 2.2e-3)], 5e-3, 5e-12)
+    columns = {"time": time, "v(outp)": outp, "v(outn)": outn, "i(vdd)": current}
+    names = list(columns) if names is None else names
+    write_raw(folder / "tx_wake.raw", names, [columns[name] for name in names])
+    write_plan(folder / "plan.txt", {
+        "vdd": VDD, "tstop": float(time[-1]), "rate": 1 / TB, "t0": WAKE_T0, "te": TE,
+        "off_start": 50e-9, "off_stop": WAKE_T0, "settle": WAKE_SETTLE, "judged": 64, "vcmref": 0.2,
+    })
+    return time
+
+
+def test_tx_wake_figures(tmp_path):
+    wake_run(tmp_path)
+    result, figures = run_post("tx_wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert set(figures) == {"off_current_ua", "swing_error_pct", "cm_mv", "wake_ns"}
+    assert figures["off_current_ua"] == pytest.approx(0.4, rel=1e-4)
+    assert figures["swing_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["cm_mv"] == pytest.approx(200, abs=1e-3)
+    assert figures["wake_ns"] == pytest.approx((180 * TB + PHASE) * 1e9, abs=1e-3)
+
+
+@pytest.mark.parametrize("phase, lag, spread", [
+    (1.9e-9, 0, 0.0), (0.3e-9, 1, 0.0), (2.45e-9, 0, 0.1e-9), (0.05e-9, 1, 0.1e-9),
+])
+def test_tx_wake_bit_grid_from_the_crossings(tmp_path, phase, lag, spread):
+    # crossings alternately early and late around a phase near the bit boundary must not
+    # average to the middle of the bit
+    shifts = spread * np.where(np.arange(WAKE_BITS) % 2 == 0, 1.0, -1.0)
+    wake_run(tmp_path, phase=phase, lag=lag, shifts=shifts)
+    result, figures = run_post("tx_wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["swing_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["wake_ns"] == pytest.approx((180 * TB + phase) * 1e9, abs=spread * 1e9 + 1e-3)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.215, 0.187, 7.5), (0.187, 0.215, 7.5), (0.21, 0.183, 8.5)])
+def test_tx_wake_worst_bit_in_both_orders(tmp_path, first, second, worst):
+    swings = wake_swings()
+    swings[[410, 440]] = first, second
+    wake_run(tmp_path, swings=swings)
+    result, figures = run_post("tx_wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["swing_error_pct"] == pytest.approx(worst, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second, farthest", [
+    (0.185, 0.222, 222), (0.222, 0.185, 222), (0.176, 0.222, 176), (0.222, 0.176, 176),
+])
+def test_tx_wake_farthest_common_mode_in_both_orders(tmp_path, first, second, farthest):
+    commons = wake_commons()
+    commons[[420, 450]] = first, second
+    wake_run(tmp_path, commons=commons)
+    result, figures = run_post("tx_wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    # the bit mean takes in half of each 50 ps edge into and out of the bit
+    assert figures["cm_mv"] == pytest.approx(farthest, abs=0.3)
+
+
+def test_tx_wake_settles_only_once_it_stays(tmp_path):
+    # a bit with its common mode out of limits after the swing is up moves the wake time past it
+    commons = wake_commons()
+    commons[300] = 0.235
+    wake_run(tmp_path, commons=commons)
+    result, figures = run_post("tx_wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["wake_ns"] == pytest.approx((301 * TB + PHASE) * 1e9, abs=1e-3)
+
+
+def test_tx_wake_overshoot_outside_the_settled_part(tmp_path):
+    # 40% overshoot over the first fifth of every bit is not the driven level
+    time = wake_run(tmp_path)
+    raw = tmp_path / "tx_wake.raw"
+    _, vectors = read_raw(raw)
+    starts = WAKE_T0 + np.arange(WAKE_BITS) * TB + PHASE
+    overshoot = sum(glitch(time, start, 0.4 * 0.2, 0.2 * TB) for start in starts[400:])
+    write_raw(raw, ["time", "v(outp)", "v(outn)", "i(vdd)"],
+              [time, vectors["v(outp)"] + overshoot, vectors["v(outn)"], vectors["i(vdd)"]])
+    result, figures = run_post("tx_wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["swing_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["cm_mv"] == pytest.approx(204, abs=0.1)
+
+
+def test_tx_wake_never_settles(tmp_path):
+    swings = wake_swings()
+    swings[463] = 0.25
+    wake_run(tmp_path, swings=swings)
+    result, figures = run_post("tx_wake", tmp_path)
+    assert result.returncode == 0
+    assert figures["swing_error_pct"] == pytest.approx(25, abs=1e-3)
+    assert figures["wake_ns"] == pytest.approx((464 * TB + PHASE) * 1e9, abs=1e-3)
+    assert "out of limits in the last judged bit" in result.stderr
+
+
+def test_tx_wake_stuck_output(tmp_path):
+    wake_run(tmp_path, swings=np.zeros(WAKE_BITS))
+    result, figures = run_post("tx_wake", tmp_path)
+    assert result.returncode == 0
+    assert figures["swing_error_pct"] == pytest.approx(100, abs=1e-6)
+    assert figures["wake_ns"] == pytest.approx(464 * TB * 1e9, abs=1e-3)
+    assert "no zero crossing" in result.stderr
+
+
+def test_tx_wake_inverted_data(tmp_path):
+    wake_run(tmp_path, bits=1 - prbs(7, WAKE_BITS))
+    result, figures = run_post("tx_wake", tmp_path)
+    assert result.returncode == 0
+    assert figures["swing_error_pct"] >= 100
+
+
+@pytest.mark.parametrize("key", ["off_start", "judged", "vcmref"])
+def test_tx_wake_plan_without_a_key(tmp_path, key):
+    wake_run(tmp_path)
+    plan = (tmp_path / "plan.txt").read_text()
+    (tmp_path / "plan.txt").write_text(re.sub(rf"{key} = \S+\n", "", plan))
+    assert_unreadable("tx_wake", tmp_path, f"no {key}")
+
+
 # unreadable transmitter records: the bench's run, the vectors of a record with one missing, that
 # vector, and how many bytes of whole records the truncated file loses
 UNREADABLE = {
     "tx_tran": (tx_tran_run, ["time", "v(outp)", "v(outn)", "v(termp)", "i(vdd)"], "v(termn)", 6 * 8 * 300),
     "tx_startup": (startup_run, ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(clk)", "v(dout)"], "v(rclk)",
                    7 * 8 * 1000),
+    "tx_wake": (lambda folder, names=None: wake_run(folder, names=names), ["time", "v(outp)", "i(vdd)"], "v(outn)",
+                3 * 8 * 1000),
     "loopback": (loopback_run, ["time", "v(inp)", "v(rclk)", "v(dout)"], "v(inn)", 5 * 8 * 100),
 }
 
