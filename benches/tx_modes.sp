@@ -1,0 +1,65 @@
+onda-rail transmitter mode-change bench
+
+.include $ROOT/circuits/tx_lane.spice
+
+* leaves that a configuration does not list come from these, and sign-off
+* replaces the copies of the cells it lists
+.include $ROOT/circuits/tx_pre.spice
+.include $ROOT/circuits/tx_drv.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/build/stim/tx_prbs7_long.inc
+
+* the first 143 bits run at full swing as in tx_tran; lo rises two bits after them and falls
+* 106 bits later, and 64 bits are judged from 100 ns after each change
+.param rate=400e6
+.param tb={1/rate} t0=5n te=100p
+.param bits=143 preamble=16
+.param settle=100n judged=64
+.param lo_rise={t0+(bits+2)*tb}
+.param lo_fall={lo_rise+settle+(judged+2)*tb}
+.param tstop={lo_fall+settle+(judged+2)*tb}
+
+.csparam supply={vdd} rate={rate} t0={t0} te={te} tstop={tstop} bits={bits} preamble={preamble}
+.csparam settle={settle} judged={judged} lo_rise={lo_rise} lo_fall={lo_fall}
+
+* supplies, bias and reference
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+xbias vdd ibias bias_source
+vcmref vcmref 0 0.2
+ven en 0 {vdd}
+
+* lo from the chip's logic, data and clock
+vlo nlo 0 pwl(0 0 {lo_rise} 0 {lo_rise+te} 1 {lo_fall} 1 {lo_fall+te} 0)
+xlo nlo lo vbench data_path
+xdata ndata din vbench data_path
+xclock clk vbench clock_path period={tb} delay={t0+tb/2}
+
+* transmitter into the pad legs and an ideal termination
+xlane din clk lo en ibias vcmref outp outn vdd 0 tx_lane
+xlegp outp termp tx_leg
+xlegn outn termn tx_leg
+rterm termp termn 100
+
+.control
+set num_threads=1
+
+echo "vdd = $&supply" > plan.txt
+echo "tstop = $&tstop" >> plan.txt
+echo "rate = $&rate" >> plan.txt
+echo "t0 = $&t0" >> plan.txt
+echo "te = $&te" >> plan.txt
+echo "bits = $&bits" >> plan.txt
+echo "preamble = $&preamble" >> plan.txt
+echo "settle = $&settle" >> plan.txt
+echo "judged = $&judged" >> plan.txt
+echo "lo_rise = $&lo_rise" >> plan.txt
+echo "lo_fall = $&lo_fall" >> plan.txt
+echo "vcmref = 0.2" >> plan.txt
+
+save outp outn termp termn vdd#branch
+tran 10p $&tstop 0 50p
+write tx_modes.raw v(outp) v(outn) v(termp) v(termn) vdd#branch
+.endc
+
+.end
