@@ -9,7 +9,7 @@ onda-rail transmitter mode-change bench
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/tx_prbs7_long.inc
 
-* the first 143 bits run at full swing as in tx_tran; lo rises two bits after them and falls
+* the first 143 bits are tx_tran's record at full swing. lo rises two bits after them and falls
 * 106 bits later, and 64 bits are judged from 100 ns after each change
 .param rate=400e6
 .param tb={1/rate} t0=5n te=100p

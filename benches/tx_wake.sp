@@ -9,7 +9,7 @@ onda-rail transmitter wake bench
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/tx_prbs7_long.inc
 
-* en rises at t0 and the data runs from then on; 64 bits are judged from 1 us after
+* en rises at t0, when the data starts, and 64 bits are judged from 1 us later
 .param rate=400e6
 .param tb={1/rate} t0=100n te=100p
 .param settle=1u judged=64
@@ -19,7 +19,7 @@ onda-rail transmitter wake bench
 .csparam supply={vdd} rate={rate} t0={t0} te={te} tstop={tstop}
 .csparam settle={settle} judged={judged} off_start={off_start} off_stop={off_stop}
 
-* supplies and reference; the reference has a supply of its own, which the off current leaves out
+* supplies and reference, the reference on a supply of its own so that the off current leaves it out
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vbias vbias 0 {vdd}
@@ -27,7 +27,7 @@ xbias vbias ibias bias_source
 vcmref vcmref 0 0.2
 vlo lo 0 0
 
-* en from the chip's logic; data and clock stay static until it rises
+* en from the chip's logic, with data and clock static until it rises
 ven nen 0 pwl(0 0 {t0} 0 {t0+te} 1)
 xen nen en vbench data_path
 xdata ndata din vbench data_path
