@@ -9,17 +9,16 @@ onda-rail transmitter mode-change bench
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/tx_prbs7_long.inc
 
-* the first 143 bits are tx_tran's record at full swing. lo rises two bits after them and falls
-* 106 bits later, and 64 bits are judged from 100 ns after each change
+* lo rises after 16 bits at full swing and falls 106 bits later, and 64 bits are judged from
+* 100 ns after each change
 .param rate=400e6
 .param tb={1/rate} t0=5n te=100p
-.param bits=143 preamble=16
-.param settle=100n judged=64
-.param lo_rise={t0+(bits+2)*tb}
+.param lead=16 settle=100n judged=64
+.param lo_rise={t0+lead*tb}
 .param lo_fall={lo_rise+settle+(judged+2)*tb}
 .param tstop={lo_fall+settle+(judged+2)*tb}
 
-.csparam supply={vdd} rate={rate} t0={t0} te={te} tstop={tstop} bits={bits} preamble={preamble}
+.csparam supply={vdd} rate={rate} t0={t0} te={te} tstop={tstop}
 .csparam settle={settle} judged={judged} lo_rise={lo_rise} lo_fall={lo_fall}
 
 * supplies, bias and reference
@@ -49,17 +48,15 @@ echo "tstop = $&tstop" >> plan.txt
 echo "rate = $&rate" >> plan.txt
 echo "t0 = $&t0" >> plan.txt
 echo "te = $&te" >> plan.txt
-echo "bits = $&bits" >> plan.txt
-echo "preamble = $&preamble" >> plan.txt
 echo "settle = $&settle" >> plan.txt
 echo "judged = $&judged" >> plan.txt
 echo "lo_rise = $&lo_rise" >> plan.txt
 echo "lo_fall = $&lo_fall" >> plan.txt
 echo "vcmref = 0.2" >> plan.txt
 
-save outp outn termp termn vdd#branch
+save outp outn
 tran 10p $&tstop 0 50p
-write tx_modes.raw v(outp) v(outn) v(termp) v(termn) vdd#branch
+write tx_modes.raw v(outp) v(outn)
 .endc
 
 .end

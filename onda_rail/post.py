@@ -28,7 +28,7 @@ PLAN_KEYS = {
     "tx_startup": TRANSMITTER_KEYS + CHECKER_KEYS + ("ramp", "vcmref"),
     "loopback": TRANSMITTER_KEYS + CHECKER_KEYS,
     "tx_wake": TRANSMITTER_KEYS + ("rate", "t0", "te", "off_start", "off_stop", "settle", "judged", "vcmref"),
-    "tx_modes": TRANSMITTER_KEYS + BIT_KEYS + ("lo_rise", "lo_fall", "settle", "judged", "vcmref"),
+    "tx_modes": TRANSMITTER_KEYS + ("rate", "t0", "te", "lo_rise", "lo_fall", "settle", "judged", "vcmref"),
 }
 INTEGER_KEYS = ("bits", "preamble", "order", "lag_min", "lag_max", "segments", "periods", "judged")
 
@@ -204,9 +204,13 @@ def lane_figures(result):
     figure("lag", result.lag)
 
 
-def tran_figures(bench, plan, time, outp, outn, termp, termn, current, start, stop):
-    """Edges, swing, common-mode excursion and power over PRBS7 into the termination, as tx_tran judges them."""
-    start, stop = record_window(time, start, stop)
+def post_tx_tran(plan, raw):
+    time, vectors = read_raw(raw, plan["tstop"])
+    outp, outn, termp, termn, current = require(
+        vectors, "v(outp)", "v(outn)", "v(termp)", "v(termn)", "i(vdd)"
+    )
+    tb = 1.0 / plan["rate"]
+    start, stop = record_window(time, plan["t0"] + plan["preamble"] * tb, plan["tstop"])
     window = stop - start
 
     differential = termp - termn
@@ -215,10 +219,10 @@ def tran_figures(bench, plan, time, outp, outn, termp, termn, current, start, st
     edges = measure.transitions(time, differential, low, high, start, stop) if levels else []
     incomplete = [edge for edge in edges if not edge.complete]
     if not edges:
-        note(bench, "no transition in the window, transition set to the window")
+        note("tx_tran", "no transition in the window, transition set to the window")
         worst = window
     elif incomplete:
-        note(bench, f"edge at {incomplete[0].zero:.6g} s never reaches 20% or 80%, transition set to the window")
+        note("tx_tran", f"edge at {incomplete[0].zero:.6g} s never reaches 20% or 80%, transition set to the window")
         worst = window
     else:
         worst = max(edge.duration for edge in edges)
@@ -226,7 +230,7 @@ def tran_figures(bench, plan, time, outp, outn, termp, termn, current, start, st
         swing = high - low
     else:
         side = "below" if low is None else "above"
-        note(bench, f"differential never goes {side} zero, vod set to 0")
+        note("tx_tran", f"differential never goes {side} zero, vod set to 0")
         swing = 0.0
 
     median, lowest, highest = measure.excursion(time, 0.5 * (outp + outn), start, stop)
@@ -238,16 +242,6 @@ def tran_figures(bench, plan, time, outp, outn, termp, termn, current, start, st
     figure("cm_spike_mv", (highest - median) * 1e3)
     figure("cm_ripple_mv", (highest - lowest) * 1e3)
     figure("power_mw", power * 1e3)
-
-
-def post_tx_tran(plan, raw):
-    time, vectors = read_raw(raw, plan["tstop"])
-    outp, outn, termp, termn, current = require(
-        vectors, "v(outp)", "v(outn)", "v(termp)", "v(termn)", "i(vdd)"
-    )
-    tb = 1.0 / plan["rate"]
-    start = plan["t0"] + plan["preamble"] * tb
-    tran_figures("tx_tran", plan, time, outp, outn, termp, termn, current, start, plan["tstop"])
 
 
 def post_tx_startup(plan, raw):
@@ -405,9 +399,7 @@ def post_tx_wake(plan, raw):
 
 def post_tx_modes(plan, raw):
     time, vectors = read_raw(raw, plan["tstop"])
-    outp, outn, termp, termn, current = require(
-        vectors, "v(outp)", "v(outn)", "v(termp)", "v(termn)", "i(vdd)"
-    )
+    outp, outn = require(vectors, "v(outp)", "v(outn)")
     settle = plan["settle"]
     if not plan["t0"] < plan["lo_rise"] < plan["lo_fall"] < plan["tstop"]:
         raise ValueError("lo must rise and then fall inside the record")
@@ -424,14 +416,6 @@ def post_tx_modes(plan, raw):
     figure("change_ns", max(change_low, change_full) * 1e9)
     figure("change_lo_ns", change_low * 1e9)
     figure("change_full_ns", change_full * 1e9)
-
-    # the full-swing bits before lo rises are tx_tran's record
-    tb = 1.0 / plan["rate"]
-    start = plan["t0"] + plan["preamble"] * tb
-    stop = plan["t0"] + (plan["bits"] + 1) * tb
-    if stop > plan["lo_rise"]:
-        raise ValueError("lo rises inside the full-swing record")
-    tran_figures("tx_modes", plan, time, outp, outn, termp, termn, current, start, stop)
 
 
 POSTS = {

@@ -16,7 +16,7 @@ RAMP = "1n"
 # settled at most 315 ns after the ramp (ss_hot)
 LEAD_BITS = 560
 
-# PRBS7 for the wake and mode benches: 1 us after en and 66 more bits, or 357 bits, at 400 Mb/s
+# PRBS7 for the wake and mode benches: 1 us after en and 66 more bits at 400 Mb/s, or 228 bits
 TX_LONG_BITS = 466
 
 # ngspice rejects very long PWL lines, so every point gets its own continuation line

@@ -724,50 +724,36 @@ def test_tx_wake_plan_without_a_key(tmp_path, key):
 # mode changes
 
 MODES_T0 = 5e-9
-LO_RISE = MODES_T0 + 145 * TB
+LO_RISE = MODES_T0 + 16 * TB
 LO_FALL = LO_RISE + 106 * TB
 MODES_STOP = LO_FALL + 106 * TB
-MODES_BITS = 357
+MODES_BITS = 228
 
 
 def modes_swings(to_low=10, to_full=30):
     """Full swing, then 100 mV for to_low bits after lo rises, 50 mV, then 20 mV for to_full bits after it falls, 200 mV."""
     swings = np.full(MODES_BITS, 0.2)
-    swings[145:145 + to_low] = 0.1
-    swings[145 + to_low:251] = 0.05
-    swings[251:251 + to_full] = 0.02
+    swings[16:16 + to_low] = 0.1
+    swings[16 + to_low:122] = 0.05
+    swings[122:122 + to_full] = 0.02
     return swings
 
 
 def modes_run(folder, swings=None, commons=None, names=None):
     swings = modes_swings() if swings is None else swings
-    commons = np.full(MODES_BITS, 0.2) if commons is None else commons
+    if commons is None:
+        # the common mode jumps after lo rises, before the judged bits
+        commons = np.full(MODES_BITS, 0.2)
+        commons[16:22] = 0.4
     time, outp, outn = tx_bit_record(swings, commons, MODES_T0, PHASE, MODES_STOP)
-
-    # in tx_tran's window a 25 mV dip and a 7 mV spike; larger ones outside it must not count
-    window = MODES_T0 + 16 * TB, MODES_T0 + 144 * TB
-    bump = (glitch(time, MODES_T0 + 5 * TB, 0.1, 100e-12) + glitch(time, MODES_T0 + 146 * TB, 0.1, 100e-12)
-            - glitch(time, MODES_T0 + 50 * TB + 1.2e-9, 0.025, 100e-12)
-            + glitch(time, MODES_T0 + 80 * TB + 1.2e-9, 0.007, 100e-12))
-    outp, outn = outp + bump, outn + bump
-    current = -ramps(time, [(window[0], 2.2e-3), (window[1], 1e-3)], 5e-3, 5e-12)
-    columns = {
-        "time": time, "v(outp)": outp, "v(outn)": outn,
-        "v(termp)": 0.25 + (outp - outn) / 2, "v(termn)": 0.25 - (outp - outn) / 2, "i(vdd)": current,
-    }
+    columns = {"time": time, "v(outp)": outp, "v(outn)": outn}
     names = list(columns) if names is None else names
     write_raw(folder / "tx_modes.raw", names, [columns[name] for name in names])
     write_plan(folder / "plan.txt", {
-        "vdd": VDD, "tstop": float(time[-1]), "rate": 1 / TB, "t0": MODES_T0, "te": TE, "bits": 143,
-        "preamble": 16, "lo_rise": LO_RISE, "lo_fall": LO_FALL, "settle": 100e-9, "judged": 64, "vcmref": 0.2,
+        "vdd": VDD, "tstop": float(time[-1]), "rate": 1 / TB, "t0": MODES_T0, "te": TE,
+        "lo_rise": LO_RISE, "lo_fall": LO_FALL, "settle": 100e-9, "judged": 64, "vcmref": 0.2,
     })
     return time
-
-
-MODES_FIGURES = {
-    "swing_error_pct", "cm_mv", "change_ns", "change_lo_ns", "change_full_ns",
-    "transition_ps", "vod_mv", "cm_dip_mv", "cm_spike_mv", "cm_ripple_mv", "power_mw",
-}
 
 
 def test_tx_modes_figures(tmp_path):
@@ -775,20 +761,12 @@ def test_tx_modes_figures(tmp_path):
     result, figures = run_post("tx_modes", tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    assert set(figures) == MODES_FIGURES
+    assert set(figures) == {"swing_error_pct", "cm_mv", "change_ns", "change_lo_ns", "change_full_ns"}
     assert figures["swing_error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["cm_mv"] == pytest.approx(200, abs=1e-3)
     assert figures["change_lo_ns"] == pytest.approx((10 * TB + PHASE) * 1e9, abs=1e-3)
     assert figures["change_full_ns"] == pytest.approx((30 * TB + PHASE) * 1e9, abs=1e-3)
     assert figures["change_ns"] == figures["change_full_ns"]
-
-    # tx_tran's figures from the full-swing bits before lo rises; 50 ps linear edges
-    assert figures["transition_ps"] == pytest.approx(30, abs=0.5)
-    assert figures["vod_mv"] == pytest.approx(200, abs=0.01)
-    assert figures["cm_dip_mv"] == pytest.approx(25, abs=0.01)
-    assert figures["cm_spike_mv"] == pytest.approx(7, abs=0.01)
-    assert figures["cm_ripple_mv"] == pytest.approx(32, abs=0.01)
-    assert figures["power_mw"] == pytest.approx(1.8 * 2.2, rel=1e-4)
 
 
 def test_tx_modes_longer_change_in_both_orders(tmp_path):
@@ -796,6 +774,7 @@ def test_tx_modes_longer_change_in_both_orders(tmp_path):
     result, figures = run_post("tx_modes", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["change_ns"] == pytest.approx((30 * TB + PHASE) * 1e9, abs=1e-3)
+    assert figures["change_lo_ns"] == figures["change_ns"]
     assert figures["change_full_ns"] == pytest.approx((10 * TB + PHASE) * 1e9, abs=1e-3)
 
 
@@ -803,7 +782,7 @@ def test_tx_modes_longer_change_in_both_orders(tmp_path):
 def test_tx_modes_worst_bit_of_its_own_mode(tmp_path, low_bit, full_bit, worst):
     # each bit is judged against its own mode's swing, 50 mV with lo high
     swings = modes_swings()
-    swings[[200, 320]] = low_bit, full_bit
+    swings[[80, 190]] = low_bit, full_bit
     modes_run(tmp_path, swings=swings)
     result, figures = run_post("tx_modes", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -813,7 +792,7 @@ def test_tx_modes_worst_bit_of_its_own_mode(tmp_path, low_bit, full_bit, worst):
 @pytest.mark.parametrize("first, second, farthest", [(0.18, 0.225, 225), (0.225, 0.18, 225), (0.174, 0.225, 174)])
 def test_tx_modes_farthest_common_mode_in_both_windows(tmp_path, first, second, farthest):
     commons = np.full(MODES_BITS, 0.2)
-    commons[[210, 330]] = first, second
+    commons[[90, 200]] = first, second
     modes_run(tmp_path, commons=commons)
     result, figures = run_post("tx_modes", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -822,9 +801,9 @@ def test_tx_modes_farthest_common_mode_in_both_windows(tmp_path, first, second, 
 
 def test_tx_modes_driver_stopped_after_lo_falls(tmp_path):
     swings = modes_swings()
-    swings[251:] = 0.005
+    swings[122:] = 0.005
     commons = np.full(MODES_BITS, 0.2)
-    commons[251:] = 0.01
+    commons[122:] = 0.01
     modes_run(tmp_path, swings=swings, commons=commons)
     result, figures = run_post("tx_modes", tmp_path)
     assert result.returncode == 0
@@ -844,7 +823,7 @@ def test_tx_modes_lo_out_of_order(tmp_path):
     assert_unreadable("tx_modes", tmp_path, "lo must rise and then fall")
 
 
-@pytest.mark.parametrize("key", ["lo_rise", "lo_fall", "settle", "preamble"])
+@pytest.mark.parametrize("key", ["lo_rise", "lo_fall", "settle", "judged"])
 def test_tx_modes_plan_without_a_key(tmp_path, key):
     modes_run(tmp_path)
     plan = (tmp_path / "plan.txt").read_text()
@@ -860,8 +839,8 @@ UNREADABLE = {
                    7 * 8 * 1000),
     "tx_wake": (lambda folder, names=None: wake_run(folder, names=names), ["time", "v(outp)", "i(vdd)"], "v(outn)",
                 3 * 8 * 1000),
-    "tx_modes": (lambda folder, names=None: modes_run(folder, names=names),
-                 ["time", "v(outp)", "v(outn)", "v(termp)", "v(termn)"], "i(vdd)", 6 * 8 * 1000),
+    "tx_modes": (lambda folder, names=None: modes_run(folder, names=names), ["time", "v(outp)"], "v(outn)",
+                 3 * 8 * 1000),
     "loopback": (loopback_run, ["time", "v(inp)", "v(rclk)", "v(dout)"], "v(inn)", 5 * 8 * 100),
 }
 
