@@ -1,9 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure met while the lane was designed, with its cause and the fix. Figures come from
-schematic transients and DC sweeps in ngspice with the kit's continuous models, run outside sign-off on
-scratch decks that use the same source network as the benches (50 ohm, 2 nH, 0.5 pF per leg).
+Each entry is a failure met while the lane was designed, with its cause and the fix. Unless an entry
+names a sign-off run, its figures come from schematic transients and DC sweeps in ngspice with the kit's
+continuous models, run outside sign-off on scratch decks that use the same source network as the benches
+(50 ohm, 2 nH, 0.5 pF per leg). The figures of an entry belong to the design as it stood when the failure
+was met; where a later design changed them, the entry says so. The figures of the design as built are in
+the README and the datasheet.
 
 Floating class-AB control saturated the summing stage
 -----------------------------------------------------
@@ -102,7 +105,8 @@ points of the lane at 0.1 V common mode gave these figures before and after:
      - 0.17
 
 With the sinks near the edge of saturation the delay in the pmos region rose by about 90 ps at tt and
-now matches the nmos region, so the spread over the four common modes in the sign-off run is 50 to 97 ps.
+then matched the nmos region, so the spread over the four common modes in the sign-off run of release 1
+(every leaf as its schematic) was 50 to 97 ps.
 
 Crossover window at 1.62 V and -20 C
 ------------------------------------
@@ -128,13 +132,13 @@ the switch hands the tail to the nmos pair and whether the nmos tail can take it
 
 The window is open at both corners, and the total transconductance of the two pairs rises monotonically
 from 1.8 mS in the pmos region to 2.6 to 2.8 mS in the nmos region. The cm_sweep bench of the sign-off run
-found delay spreads of 86 ps (sf_cold, slowest at 1.30 V) and 62 ps (ss_cold, slowest at 1.00 V) over
-0.1 V to 1.32 V in 50 mV steps.
+of release 1 (every leaf as its schematic) found delay spreads of 86 ps (sf_cold, slowest at 1.30 V) and
+62 ps (ss_cold, slowest at 1.00 V) over 0.1 V to 1.32 V in 50 mV steps.
 
 Crossing corners
 ----------------
 
-Before the core was drawn, ``make crossings`` (``signoff run crossings/crossings.toml``) ran the delay
+In release 1, before the core was drawn, ``make crossings`` (``signoff run crossings/crossings.toml``) ran the delay
 bench, the loop bench and PRBS7 at 0.1 V and vdd - 0.3 V at the five corners that cross the
 specification's ranges, on the schematic with estimated wire loads. Every figure met the limits of the
 sign-off corners, so no block was changed and no row was added. The delays are the worse of rise and fall
@@ -223,8 +227,8 @@ drain, gate and source on one net and were dropped, leaving the schematic's 8 de
 warned eight times that a device was missing one terminal, as many times as there are dummies; the match
 was unique all the same. Both faults of the drawn block were then rehearsed once: with ``pmos_well_vdd`` applied, LVS of rx_input failed; with ``nmos_drains_swapped`` applied to the
 schematic and the layout script alike, LVS matched and the delay bench at tt found no edge of the right
-direction at 1.5 V. In the sign-off run of the lane with both blocks drawn, ``prbs7_typical`` caught it
-with 63 errors at vdd - 0.3 V.
+direction at 1.5 V. In the sign-off run of release 2, with both blocks drawn, ``prbs7_typical`` caught
+it with 63 errors at vdd - 0.3 V.
 
 Lane model
 ----------
@@ -251,7 +255,7 @@ at each corner through ``signoff sim``.
   and ff_cold, where no comparison runs, it takes 167 s to 180 s.
 
 The offset part of ``delay_error_pct`` at tt and 0.2 V, from the model bench in the sign-off run of
-``.ci/run`` (its ``compare/edges.csv``): with +15 mV at the pins a rising edge steps from -35 mV to
+release 3 (its ``compare/edges.csv``, rx_input and rx_sum extracted): with +15 mV at the pins a rising edge steps from -35 mV to
 +65 mV and took 542 ps to 558 ps in the transistor run, while a falling edge steps from +65 mV to -35 mV
 and took 898 ps to 956 ps, the longer ones one bit after the rising edge. The model was within 0.3% on
 every rising edge and within 1.4% on every falling one. A time shift of the crossing, which gives both
@@ -305,7 +309,8 @@ schematic at the five corners in both modes, and a scratch supply-ramp deck. The
   216 mV and 57.4 mV at fs, 85 C. A resistor cascode bias and a two-finger reference cascode bring it
   to -4% to +0.5%.
 - **Leak through the off fingers** at fs, 85 C with ``lo`` high: +4.7% of swing while only the cascode
-  gates were switched. The mirror gates of those fingers are switched too.
+  gates were switched. The mirror gates of those fingers were switched too, which release 6 replaced
+  (see "Transmitter mode changes and power-down").
 - **Common-mode mismatch.** The first cut had a Vcm sigma of 6.6 mV at full swing and 14.9 mV with
   ``lo`` high (30 samples at tt), so the worst corner with 3 sigma left 170 to 230 mV. A sensitivity run
   (1 mV on each matched group's gate, scaled by the kit's threshold mismatch for its area) put the
@@ -313,24 +318,24 @@ schematic at the five corners in both modes, and a scratch supply-ramp deck. The
   replica's bottom finger. The source fingers became w3.5/l1.75 (w/l 2, lower gm/Id), the replica keeps
   all four source fingers on in ``lo`` mode (1/10 of the bridge instead of 1/40, 37.5 uA more current in
   that mode), the amplifier pair became w60/l2 and its loads w5/l5. The estimate fell to 3.0 mV and
-  3.5 mV and 200 samples gave 2.5 mV and 2.9 mV.
+  3.5 mV and 200 samples gave 2.5 mV and 2.9 mV on that schematic.
 - **Loop measured through ``vcmref``.** Taking the return ratio as H / (1 - H) from the closed-loop
   response to ``vcmref`` read 12 to 20 degrees more than a break of the loop in ``lo`` mode (ff_cold
   77.7 against 57.4 degrees), because only the midpoint's path through the amplifier passes the mirror
   pole. ``tx_loop`` now injects test currents at the amplifier input and at the bottom gate and takes the
   return ratio from the two-node admittance matrix. It agreed with a current break at the amplifier
   output within 0.4 degrees at tt, ff_cold, ss_cold and ss_hot in both modes.
-- **Start-up with ``lo`` high.** With the gate line of part B (about 6 pF) charged through minimum
-  switches, the common mode took 2.38 us to settle at fs, -20 C. A w4 low-threshold nfet in that path
-  brought it to 0.96 us; a low-threshold pfet beside it leaked into ``vbp`` and gave 44.1 mV of swing at
-  fs, 85 C, so the pfet is regular-threshold.
+- **Start-up with ``lo`` high.** With the switched fingers' mirror gate line (about 6 pF) charged through
+  minimum switches, the common mode took 2.38 us to settle at fs, -20 C. A w4 low-threshold nfet in that
+  path brought it to 0.96 us; a low-threshold pfet beside it leaked into ``vbp`` and gave 44.1 mV of
+  swing at fs, 85 C, so the pfet was regular-threshold. Release 6 removed that gate line.
 
 The ``tx_amp_inputs_swapped`` fault (the amplifier's inputs exchanged) was rehearsed on a copy at tt
 before it was committed. ``tx_loop`` printed a phase margin of -180 degrees in both modes (return ratio
 -106 dB at 1 Hz, negative). ``tx_dc`` found the loop latched with the bottom device off: a common mode of
 1429 mV and no swing. On the first cut of the driver, with the operating point forced to the reference by
 ``.nodeset`` in a scratch deck, the return ratio at 1 Hz was -59 and the margin still printed -180. In
-the sign-off run of ``.ci/run`` the fault gave -180 degrees at every corner in both modes.
+the sign-off run of release 4 the fault gave -180 degrees at every corner in both modes.
 
 Transmitter pre-driver and the gate-drive crossing
 --------------------------------------------------
@@ -382,8 +387,8 @@ Other failures met:
   gave 64 mV at ss_cold.
 
 The remaining dip of about 27 mV comes from the driver: the falling output undershoots through its lower
-switch while the rising one is limited to the source current. The pre-driver and flip-flop draw 96 uA at
-tt at 400 Mb/s against the 150 uA budgeted.
+switch while the rising one is limited to the source current. On the schematic of release 4 the
+pre-driver and flip-flop drew 96 uA at tt at 400 Mb/s against the 150 uA budgeted.
 
 Loopback and start-up benches
 -----------------------------
@@ -413,17 +418,18 @@ CPU, 40 ps moved them by 12 ps in 34 s and 50 ps moved dout by 17 ps in 34 s, ag
 
 The start-up allowance was first 200 ns after the ramp. The common mode settled within 10 mV 245 ns after
 the ramp at ss_cold in a run with a first cut of the pre-driver, so the allowance is 400 ns
-(``LEAD_BITS`` in the stimulus). In the sign-off run of ``.ci/run`` the slowest corner settled 315 ns
+(``LEAD_BITS`` in the stimulus). In the sign-off run of release 4 the slowest corner settled 315 ns
 after the ramp (ss_hot).
 
-The lane's clock in the loopback benches is the transmitter's bench clock delayed by a fixed time. At tt,
-``rxo`` changed 1.58 to 1.63 ns after the transmitter's clock edge at 400 Mb/s and 1.56 to 1.66 ns at
-600 Mb/s, so the delay is 0.36 ns and 0.78 ns, about half a bit from those edges.
+The lane's clock in the loopback benches is the transmitter's bench clock delayed by a fixed time. In
+release 4, with the transmitter and the kit's cells as schematics, ``rxo`` changed 1.58 to 1.63 ns after
+the transmitter's clock edge at 400 Mb/s and 1.56 to 1.66 ns at 600 Mb/s, so the delay was 0.36 ns and
+0.78 ns, about half a bit from those edges. Release 5 chose it again on the extracted netlists (below).
 
 Transmitter at the crossing corners
 -----------------------------------
 
-With the transmitter built, ``make crossings`` (``signoff run crossings/crossings.toml``, every leaf as
+In release 4, with the transmitter built, ``make crossings`` (``signoff run crossings/crossings.toml``, every leaf as
 its schematic) ran ``tx_dc`` and the loopback bench in both modes at the five crossing corners, beside the
 lane's rows. The lane gave no PRBS7 error, at most 87 ps of delay spread (ff, 1.98 V, -20 C, high
 resistors) and 84 to 101 degrees of loop margin, against 117 ps and 79 to 95 degrees in the run made
@@ -495,7 +501,7 @@ met on the way:
 - **Unused finger in the bottom device's row.** The row of part B has one finger beside the replica's
   ``xmrbb`` that shares its drain, so it can never have drain, gate and source on one net and LVS keeps
   it. The schematic lists it as ``xmrbz``, held off with its gate at vss.
-- **tx_drv over its area goal.** The drawn driver covers 8569 um2 against a goal of 3000 um2, after a
+- **tx_drv over its area goal.** The driver drawn in release 5 covered 8569 um2 against a goal of 3000 um2, after a
   first drawing of 9025 um2 that was compacted without changing a device. The gate area alone is about
   2040 um2 (the 164 source fingers 1011 um2, the cascodes 232 um2, the bottom devices and their replica
   274 um2, the amplifier's pair 240 um2), and the 400 um2 compensation capacitor already sits over the
@@ -510,7 +516,7 @@ The kit's flip-flops, clock buffer and load inverter are drawn by the kit. With 
 kit's netlist as their schematic, sign-off extracts the kit's own layout of each and matches it by LVS
 before the benches run, so every cell in the lane configuration is simulated from an extracted layout.
 
-With every leaf and the kit's cells extracted, the full-swing loopback at ss_hot gave 8 errors in the
+In release 5, with every leaf and the kit's cells extracted, the full-swing loopback at ss_hot gave 8 errors in the
 start-up record and the ``lo`` loopback 16 errors. ``rxo`` changed 2.21 to 2.33 ns after the lane's clock
 edge and the next edge came at 2.5 ns, so the flip-flop's setup time was not met. The lane's clock phase
 had been put half a bit from ``rxo`` at tt on netlists with the transmitter and the flip-flops as
@@ -524,7 +530,7 @@ least 0.85 ns after it at ff_cold (400 Mb/s). At 600 Mb/s the corners' spread of
 bit, so the phase chosen at tt gives 33 errors at ss_hot with ``lo`` low; that stretch row runs at tt
 alone.
 
-The first clean-clone run with every leaf extracted missed ``tx_ripple`` at ss_cold with 53.9 mV (limit
+The first clean-clone run of release 5 with every leaf extracted missed ``tx_ripple`` at ss_cold with 53.9 mV (limit
 50 mV). Runs of ``tx_tran`` at ss_cold with one leaf at a time as its schematic gave 51.7 mV with tx_drv
 as schematic, 54.3 mV with the kit's cells as schematics and 27.7 mV with tx_pre as schematic, so the
 drawn pre-driver caused it. Its wiring slowed the drives to 121 ps and 130 ps (20% to 80%, against
@@ -533,10 +539,109 @@ crossed at 1.04 to 1.08 V when ``a`` rose and 1.14 V when it fell, below the lev
 switches still carry the source current. On the extracted netlist, twice the width in the second
 stage's cross-coupled pair (0.84 um) gave 23.9 mV, twice the width in the first stage's pair 33.3 mV,
 both 20.2 mV, and a stronger input inverter 40.9 mV. The second-stage pair is now 0.84 um in the
-schematic and the layout script, and ``tx_tran`` gives 23 to 37 mV of ripple over the five corners (worst
-sf_cold) and 3.996 mW at tt.
+schematic and the layout script, and in release 5 ``tx_tran`` gave 23 to 37 mV of ripple over the five
+corners (worst sf_cold) and 3.996 mW at tt.
 
 The same run failed the planted fault ``tx_amp_inputs_swapped``: it patched only the schematic, so LVS of
 the drawn tx_drv no longer matched, the extracted nets kept their layout names and ``tx_loop`` found no
 ``sense`` node to drive. The patch now exchanges the pair's gate connections in the layout script as
 well, and the fault rebuilds tx_drv's layout, so LVS matches and ``tx_loop`` reads -180 degrees.
+
+Receiver power-down
+-------------------
+
+With ``en`` low every bias line of rx_sum is parked at its off rail. A minimum inverter makes ``enb``
+from ``en``. ``xmsi`` takes the bench's 10 uA from ``ibias`` to vss at about 20 mV, so no nmos mirror
+conducts, minimum pfets pull ``vbp``, ``vcp`` and ``vref`` to vdd, and a minimum nfet pulls ``vcn`` to
+vss. Nothing fights these pulls once the reference is shunted, so they need no width. The class-AB output
+stage would rest at its trip point with about 100 uA, so a series pfet in its upper leg opens, and ``sum``
+and ``out`` are both pulled to vss, which leaves the 10 kohm feedback resistor with no current. rx_buf's
+first inverter has the same series pfet with its gate on vss, so it stays a copy of the output stage,
+needs no ``en``, and with its input at vss holds ``mid`` high and ``rxo`` low.
+
+- **Series pfet of the output stage.** Degenerating the output pfet lowers the stage's trip point and
+  slows the edge that ``out`` drives upwards. At 16 um a DC sweep of the inverter moved the trip point by
+  3 to 11 mV over the corners (ff_cold worst), and the delay bench at tt on the schematic was 10 to 12 ps
+  slower on the edge that the pfet drives. At 32 um the shift is 2.5 to 5.8 mV and rx_buf's copy moves
+  with it, so no offset results; the 200 mV step is 6 to 7 ps slower at tt and 11 to 14 ps slower at
+  ss_hot with every leaf extracted. The low-threshold pfet cannot serve there, because the kit's model
+  has no bin below 0.35 um.
+- **Clock of a disabled lane.** A 400 MHz clock running into a disabled lane would cost the flip-flop
+  several microamps, so the chip stops a disabled lane's clock, as it holds the transmitter's ``din`` and
+  ``clk`` static, and the wake bench starts the clock as ``en`` rises.
+- **Drawing the switches.** The kit's generator spaces multi-finger devices of minimum length at
+  0.48 um, not l + 0.29 um, and alternates their gate contacts between the two sides, so the scripts use
+  that pitch and join the series pfet's two gate rows around its end. The first DRC run of the redrawn
+  rx_sum found a tap band over the guard ring's contacts, a via pad 0.115 um from the ``ibias`` shunt's
+  strip, the ``en`` strap 0.13 um from the inverter's strips and a metal2 notch at the ``sum`` strap; each
+  was redrawn. rx_buf's n-tap band moved up to clear the series pfet's upper gate row, which took the cell
+  from 47 um2 to 97 um2 against its 100 um2 goal.
+- **Off rows and the planted fault.** A planted fault reruns its row at every corner of the row, and the
+  whole wake record takes about 70 s of CPU against 5 s for a copy that ends as ``en`` rises, so
+  ``rx_off_current`` and ``rx_off_level`` run that short copy (the bench's ``wake = 0``). With the
+  ``series_pfet_shorted`` fault (the series pfet's drain strapped to its source in the schematic and the
+  layout script) the lane still works with ``en`` high (0 errors and a 152 ns wake at tt), while with
+  ``en`` low the output pfet drives ``out`` from vdd against its pull-down: 296.6 uA at tt and 0.1 V when
+  it was rehearsed by hand, and 182 to 447 uA over the corners in the sign-off run.
+
+Transmitter mode changes and power-down
+---------------------------------------
+
+In release 5, ``lo`` turned the 120 switched source fingers off by parking their mirror gate line (about
+6 pF) at vdd, and when ``lo`` fell that charge went to ``vbp``. The mode-change bench on that design
+(every leaf extracted) found, after ``lo`` fell, the swing down to 3 to 5 mV and the common mode to 5 to
+7 mV, and neither back inside the 64 judged bits at tt or ss_hot (worst bit 85% to 86% short of its swing,
+common mode 42 to 64 mV). Raising ``lo`` threw the common mode to 960 mV at tt for about 30 ns.
+
+The switched fingers' gates now stay on ``vbp`` in both modes, and their current is steered instead: with
+``lo`` high ``xmsd`` takes the 1.5 mA to vss at the switched cascodes' drains (``topb``), and at full swing
+``xmst`` joins ``topb`` to ``top``. Turning the fingers off at their cascodes was not chosen, for two
+reasons. The switched cascode gate line (about 1.4 pF) would swing between vdd and ``vcp``, which is held
+only by 12.5 uA through the 20 kohm ``xrc``, and the switched source fingers would leave saturation with
+``lo`` high and draw charge from ``vbp`` when ``lo`` falls, which is the same failure on a smaller scale.
+Steering keeps every bias line at its level and costs 1.5 mA only while ``lo`` is high, nothing at full
+swing. With ``lo`` high at fs, 1.62 V and 85 C the swing is 49.88 mV, since no off device leaks.
+
+With ``en`` low, ``xmoi`` takes the 10 uA reference to vss, ``xmov`` pulls ``vbp`` to vdd and ``xmog``
+pulls ``vg`` to vss. ``vcp`` follows ``vbp`` through ``xrc``, ``vcn`` falls through its diode, and ``vgx``
+and ``vgl`` follow through their gate switches or pulls, so the source is off and the bottom device is off,
+and both pins are high-impedance at DC.
+
+- **Return path with wire resistance (B5).** With resistance extracted, the first redraw read only
+  191.4 mV of swing at tt. The source rows took vdd from one end through 0.6 um of metal2, about 5 mV of
+  drop at the far end; vdd now enters at the middle, with each strap doubled in metal3 (193.6 mV). The
+  rest came from the vss port, which sat on the riser 4.7 um above the substrate band behind one via
+  stack: the 2 mA return raised the nmos bias's vss by 10 to 12 mV, with 1.7 mV between ``xmb0`` and
+  ``xmb1``, so the reference fell 2.5% and the folding sinks rose 10.6%. The port now sits on the band
+  beside a triple via stack with a metal2 overlay (199.2 mV). At ss_hot the full-swing common mode still
+  moved +4.3 mV: the lower path carries about 15 mV of wiring and contact drop at tt (7.2 mV in ``outn``,
+  8.3 mV in ``bot``), and ``vg`` had to rise from 0.97 V to 1.23 V, where the loop gain had fallen.
+  Part B of the bottom device at l = 0.4 um (w/l 16) brings ``vg`` to 1.08 V and the shift to +1.6 mV.
+- **Swing mismatch (B2).** The first cut of the swing rows gave a sigma of 3.96 mV and 1.00 mV against
+  4 mV and 1 mV. A larger reference finger alone gave 3.45 mV, so the 5:4 nmos mirror was the main part;
+  ``xmb0`` and ``xmb1`` are w4 l4, with the amplifier's folding sinks at w19.6 to keep 13.5 uA. Source
+  fingers of a quarter the area, with a 2 by 2 series-parallel reference, read 218.5 mV of swing (+9.7%),
+  so the fingers kept their length.
+
+Wake and mode-change benches
+----------------------------
+
+``tx_wake`` runs the transmitter alone into the pad legs and 100 ohm, as ``tx_tran`` does. ``en`` is low
+for the first 100 ns with ``din`` and ``clk`` static, then rises at 100 ns, when PRBS7 at 400 Mb/s starts,
+and the 64 bits from 1 us after ``en`` rises are judged at the transmitter's own pins. ``tx_modes`` starts
+from the operating point with ``en`` high; ``lo`` rises after 16 bits and falls 106 bits later, and 64
+bits are judged from 100 ns after each change against that mode's swing. The 10 uA references are on
+supplies of their own in both wake benches, so the off currents leave them out. Both transmitter records
+use the 50 ps step limit.
+
+A bit's swing is the mean of v(outp) - v(outn) over the middle half of the bit, from a quarter to three
+quarters of a bit after its zero crossing, so it reads as the driven level that ``tx_dc`` gives, and its
+common mode is the mean over the whole bit, as in ``tx_startup``. The bits lie on the data's grid shifted
+by the mean of the zero crossings in the judged bits. The wake and mode-change times run from the change
+to the first bit from which every later judged bit holds both limits.
+
+- **tx_tran's rows from the mode-change record.** The 127 bits of ``tx_tran`` were run inside the
+  mode-change record at its 50 ps step to see whether ``tx_tran``'s own runs could go. At tt the edge read
+  85.5 ps against 75.7 ps at the 10 ps step, and at ss_hot the ripple read 27.8 mV against 30.4 mV and the
+  dip 25.3 mV against 27.9 mV, because the coarser step puts about 2 time points on each edge against 12.
+  The ripple row would be eased, so ``tx_tran`` keeps its own record at the 10 ps step.

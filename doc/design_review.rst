@@ -19,6 +19,13 @@ reviewer who had the specification, the plan, the tool notes, the reference pape
 who worked by hand calculation and one single-device operating point of the kit's nfet_01v8 (findings T1 to
 T6). T6 belongs to the drawing of every leaf.
 
+After release 5 the built transmitter was read as a designer would read it at a review (netlists, benches,
+layout script, design notes), and loopback cases that no row held were run on the built project (findings
+B1 to B6). The plan for power-down, mode changes and the lane macros was then reviewed by one reviewer who
+had the specification, the plan, the earlier findings, the tool notes and the built project, and who ran
+two short transients of the schematic tx_drv at sf_cold with ideal pulls in place of the planned switches
+(findings P1 to P6). P5 belongs to the lane macros, which are not built yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 10 30 20
@@ -245,3 +252,92 @@ T6). T6 belongs to the drawing of every leaf.
        over the five corners for the extracted layout, the span that the common-mode budget assumes.
      - LVS of rx_term (``signoff/rx_term.toml``); the ``swing`` row at every corner with every leaf
        extracted (``signoff/onda_rail.toml``)
+   * - B1
+     - Switching ``lo`` from high to low stopped the transmitter for about 0.5 us. The 120 switched
+       fingers' mirror gates (about 6 pF) were parked at vdd and shared that charge with ``vbp`` when
+       ``lo`` fell, so the whole source turned off until 12.5 uA brought ``vbp`` back. The tx_modes bench
+       on that design (extracted, tt) found the worst bit 85% short of its swing and the common mode at
+       64 mV, neither recovered inside the 64 judged bits.
+     - serious
+     - ``vbx`` is gone: the switched fingers' gates stay on ``vbp`` in both modes, and with ``lo`` high
+       their 1.5 mA is steered to vss at their cascode drains, so no bias line moves when ``lo``
+       changes. The steering costs 1.5 mA only while ``lo`` is high.
+     - ``tx_mode_change`` and ``tx_mode_change_cm`` at every corner
+   * - B2
+     - No row sampled the mismatch of the swing, which rests on one reference finger and the 5:4 nmos
+       mirror that feeds it.
+     - moderate
+     - Rows over 30 fixed-seed samples in both modes, at most 2% of nominal. The first cut read 3.96 mV
+       and 1.00 mV against 4 mV and 1 mV, mostly from the nmos mirror, which is now 16 um2 a finger.
+     - ``tx_vod_sigma`` and ``tx_vod_lo_sigma`` at tt
+   * - B3
+     - The loopback amplitude at the lane's pins follows the lane's termination (84 mV to 114 mV with
+       ``lo`` high over the corners), so it cannot stand for the transmitter's swing.
+     - moderate
+     - The swing at the lane's pins is printed in both modes at every corner, and the transmitter's own
+       swing rows stay into an exact 100 ohm.
+     - ``loopback_swing`` and ``loopback_swing_lo``, printed
+   * - B4
+     - The loopback error count says little about the transmitter, because a lane without mismatch
+       resolves a few millivolts: in B1's record it counted no error at 6 mV of swing.
+     - moderate
+     - Wake and mode changes are judged bit by bit at the transmitter's own pins, each bit's swing and
+       common mode against its mode's limits.
+     - ``tx_wake``, ``tx_wake_cm``, ``tx_mode_change`` and ``tx_mode_change_cm`` at every corner
+   * - B5
+     - The 2 mA return path's wiring resistance, which a capacitance-only extraction leaves out, lifted
+       the full-swing common mode by 4.4 mV to 8.0 mV (ss_cold 220.0 mV against the 230 mV limit).
+     - moderate
+     - The source rows take vdd at their middle, the vss port sits where the bottom device's return meets
+       its riser, and the bottom device's part B is 0.4 um long, so the loop keeps its gain with the
+       path's drop. The resistance-extracted run shifts the common mode by at most 1.6 mV (ss_hot).
+     - ``make resistance`` (``resistance/tx_drv.toml``), outside CI, recorded in the design notes
+   * - B6
+     - The README gave its build commands after about 170 lines of results, the design notes kept figures
+       that later runs replaced, and the drawing helpers are repeated in the layout scripts.
+     - minor
+     - The README opens with the IP, its diagram, the build commands and the results, the design notes
+       mark each earlier figure as such, and tx_drv.tcl draws one group per proc. The shared helper file
+       comes with the lane macros.
+     - read at the next review
+   * - P1
+     - A copy of the power-down switch on ``en`` in rx_buf's first inverter would leave ``mid`` with no
+       driver and ``rxo`` set by leakage.
+     - serious
+     - rx_buf's series pfet has its gate on vss, so rx_buf takes no ``en`` and with ``out`` at vss holds
+       ``mid`` high and ``rxo`` low.
+     - ``rx_off_level`` at every corner
+   * - P2
+     - Holding the switched fingers' gates near their operating level cannot turn them off: at sf_cold
+       0.15 V above it left 60 mV of swing with ``lo`` high.
+     - serious
+     - The fingers stay on and their current is steered at the cascode drains (B1).
+     - ``tx_mode_change`` at every corner; ``tx_vod_lo`` at the crossing corners
+   * - P3
+     - A row judged from 100 ns after each change could judge no bit with ``lo`` high when ``lo`` was
+       high for only 100 ns, and the wake window overlapped the ``lo`` pulse.
+     - serious
+     - tx_modes is a record of its own, settled with ``en`` high, with 64 bits judged from 100 ns after
+       each change; tx_wake judges only the full swing.
+     - ``tx_mode_change``, ``tx_wake``
+   * - P4
+     - The new records would take CI over its 190 CPU minutes.
+     - serious
+     - The off currents come from records that end as ``en`` rises (receiver) or from the first 100 ns of
+       the wake record (transmitter), the transmitter's records run it alone with the 50 ps step limit,
+       the project's stretch rows run by ``make stretch``, and each leaf's own configuration judges a
+       short bench. Each new bench was timed before its record was fixed.
+     - CPU time of ``.ci/run``, recorded in the README
+   * - P5
+     - With the lane macros listed in place of the leaves, the model bench and the benches that
+       instantiate a leaf would lose their extracted netlists.
+     - serious
+     - The leaves stay listed with their layouts and the macros are added beside them.
+     - the lane macros, not built yet
+   * - P6
+     - A power-down fault that only drives a pull from the wrong phase cannot fail rx_off_current, since
+       with the reference shunted no mirror has current to steer.
+     - moderate
+     - The fault ``series_pfet_shorted`` straps the output inverter's series pfet, so with ``en`` low the
+       inverter's pfet drives ``out`` against its pull-down.
+     - the ``series_pfet_shorted`` fault on ``rx_off_current``
