@@ -13,11 +13,13 @@ A replica-biased H-bridge transmitter on the same devices loops back into the la
 be tested with PRBS data on chip (see Loopback transmitter).
 
 Every figure in this document comes from one run of ``signoff run signoff/onda_rail.toml`` made by
-``.ci/run`` in a clean clone on 2026-12-24. In that run every leaf of the receiver and the transmitter
-(rx_term, rx_input, rx_sum, rx_buf, tx_pre and tx_drv) and the kit's cells (sky130_fd_sc_hd__dfxtp_1,
-clkbuf_1 and inv_2) are simulated from their extracted layouts, with devices and wiring capacitance
-but no wire resistance. Rows marked "model" come from the lane model fitted in that run, the others
-from ngspice runs of the lane and the transmitter. The offset sigma is a mismatch figure of the
+``.ci/run`` in a clean clone on 2026-12-25, except the 1 Gb/s row and the 600 Mb/s loopback row, which
+come from ``make stretch`` (``signoff run stretch/stretch.toml``) on the same commit, outside CI. In
+each run every leaf of the receiver and the transmitter (rx_term, rx_input, rx_sum, rx_buf, tx_pre and
+tx_drv) and the kit's cells (sky130_fd_sc_hd__dfxtp_1, clkbuf_1 and inv_2) are simulated from their
+extracted layouts, with devices and wiring capacitance but no wire resistance. Rows marked "model" come
+from the lane model fitted in the first run, the others from ngspice runs of the lane and the
+transmitter. The offset sigma is a mismatch figure of the
 extracted netlists over 30 fixed-seed samples.
 
 Block diagram
@@ -51,6 +53,9 @@ Pins
    * - clk
      - digital input
      - sampling clock, data stored on the rising edge
+   * - en
+     - digital input
+     - high to operate; low powers the lane down and holds rxo low
    * - rxo
      - digital output
      - received data ahead of the flip-flop, high when v(inp) > v(inn)
@@ -120,27 +125,27 @@ is given with its corner.
      - transistors, extracted
    * - Delay spread over those four common modes, 200 mV step
      - 300 ps
-     - 84 ps
+     - 87 ps
      - ss_hot
      - transistors, extracted
    * - Delay spread, 0.1 V to vdd - 0.3 V in 50 mV steps, 200 mV step
      - 300 ps
-     - 85 ps
+     - 88 ps
      - ss_hot
      - transistors, extracted
-   * - Duty cycle of rxo, 200 MHz clock pattern, 100 mV, 0.2 V
+   * - Duty cycle of rxo, 200 MHz clock pattern, 100 mV, 0.2 V, devices without mismatch
      - 45% to 55%
      - 51.8%
      - ss_hot
      - transistors, extracted
    * - Input offset sigma, untrimmed, 30 samples
      - 5 mV
-     - 3.66 mV at 0.2 V, 2.71 mV at 1.2 V
+     - 3.71 mV at 0.2 V, 2.46 mV at 1.2 V
      - tt
      - mismatch, extracted
    * - Supply power, PRBS7 at 400 Mb/s, bias included
      - 1.8 mW
-     - 1.22 mW
+     - 1.21 mW
      - tt, 0.1 V
      - transistors, extracted
    * - Received swing at the pins for 100 mV data
@@ -150,7 +155,7 @@ is given with its corner.
      - transistors, extracted
    * - Phase margin of the transimpedance loop
      - at least 45 degrees
-     - 79.2 degrees
+     - 78.5 degrees
      - sf_cold, vdd - 0.3 V
      - transistors, extracted
    * - PRBS15 errors, 400 Mb/s, 100 mV, +15 mV (3 sigma) offset, 32767 bits at each of the four
@@ -161,7 +166,7 @@ is given with its corner.
      - model
    * - Model against transistors, worst per-edge delay error at 0.2 V
      - 15%
-     - 1.9%
+     - 2.0%
      - tt
      - model against transistors
    * - PRBS7 errors at 600 Mb/s (stretch)
@@ -176,10 +181,13 @@ is given with its corner.
      - every corner
      - transistors, extracted
 
-Propagation delay from the pin crossing to rxo, 200 mV step, is 709 ps to 771 ps at tt and 923 ps to
-1023 ps at ss_hot over the four common modes. With 100 mV data and +15 mV of offset at 0.2 V the lane's
-edges are no longer alike. At tt a rising edge (-35 mV to +65 mV at the pins) takes 580 ps to 597 ps and
-a falling edge (+65 mV to -35 mV) 941 ps to 1000 ps, the longer ones one bit after the edge before.
+With mismatch, the duty cycle moves with the input offset, and some mismatch samples fall outside 45% to
+55%.
+
+Propagation delay from the pin crossing to rxo, 200 mV step, is 715 ps to 778 ps at tt and 934 ps to
+1037 ps at ss_hot over the four common modes. With 100 mV data and +15 mV of offset at 0.2 V the lane's
+edges are no longer alike. At tt a rising edge (-35 mV to +65 mV at the pins) takes 590 ps to 606 ps and
+a falling edge (+65 mV to -35 mV) 946 ps to 1005 ps, the longer ones one bit after the edge before.
 
 Input-referred noise
 --------------------
@@ -195,30 +203,21 @@ integrated from 1 kHz to 1 GHz and referred to the pins by the low-frequency gai
    * - Corner
      - 0.2 V common mode
      - 1.2 V common mode
-     - rms jitter, 100 mV data
    * - tt
-     - 579 uV
-     - 350 uV
-     - 0.58 ps
-   * - ss_cold
-     - 487 uV
-     - 298 uV
-     - 0.49 ps
-   * - sf_cold
-     - 482 uV
-     - 303 uV
-     - 0.49 ps
-   * - ss_hot
-     - 602 uV
-     - 393 uV
-     - 0.60 ps
-   * - ff_cold
-     - 529 uV
+     - 573 uV
      - 347 uV
-     - 0.54 ps
-
-The jitter is the larger of the two noise figures divided by the slope of the pin differential at its
-zero crossing (about 1 mV/ps for 100 mV data through the pad network).
+   * - ss_cold
+     - 480 uV
+     - 295 uV
+   * - sf_cold
+     - 476 uV
+     - 300 uV
+   * - ss_hot
+     - 595 uV
+     - 389 uV
+   * - ff_cold
+     - 524 uV
+     - 344 uV
 
 Typical curves
 --------------
@@ -260,7 +259,8 @@ The model (``onda_rail/model.py``) predicts every edge of a long record at one c
   one bit;
 - rx_buf's delay as t0 + k / slope of ``out``;
 - the bench clock path and the flip-flop's window, a data edge inside it counting as an error;
-- jitter from the noise estimate, drawn with a fixed seed.
+- jitter from the larger noise figure over the pins' slope, drawn with a fixed seed; this leaves out
+  the lane's bandwidth, so it understates the noise jitter at ``out``.
 
 Its command bench (``python3 -m onda_rail.model_bench``) makes every simulation it uses at the corner
 through the netlists that sign-off hands it: a common-mode sweep in 50 mV steps that finds the slowest
@@ -296,23 +296,23 @@ return.
      - 837 fF
      - 827 fF
    * - Front end, rising offset edge (-35 to +65 mV)
-     - 405 ps
-     - 477 ps
-     - 458 ps
-     - 527 ps
-     - 330 ps
+     - 414 ps
+     - 487 ps
+     - 468 ps
+     - 538 ps
+     - 337 ps
    * - Front end, falling offset edge (+65 to -35 mV)
-     - 726 ps
-     - 757 ps
-     - 697 ps
-     - 900 ps
-     - 638 ps
+     - 728 ps
+     - 765 ps
+     - 705 ps
+     - 905 ps
+     - 640 ps
    * - Pin to rxo, rising and falling offset edge
-     - 580 ps, 955 ps
-     - 781 ps, 1110 ps
-     - 685 ps, 950 ps
-     - 769 ps, 1227 ps
-     - 458 ps, 796 ps
+     - 591 ps, 961 ps
+     - 796 ps, 1124 ps
+     - 698 ps, 961 ps
+     - 783 ps, 1237 ps
+     - 466 ps, 801 ps
    * - Clock path, source edge to clk
      - 133 ps
      - 175 ps
@@ -321,16 +321,16 @@ return.
      - 111 ps
    * - Flip-flop setup and hold, rising data
      - 32 ps, -22 ps
-     - 53 ps, -43 ps
-     - 27 ps, -17 ps
+     - 53 ps, -42 ps
+     - 26 ps, -16 ps
      - 65 ps, -55 ps
      - 25 ps, -15 ps
    * - Flip-flop setup and hold, falling data
-     - 68 ps, -58 ps
-     - 134 ps, -124 ps
-     - 176 ps, -165 ps
-     - 121 ps, -111 ps
-     - 48 ps, -38 ps
+     - 75 ps, -65 ps
+     - 129 ps, -119 ps
+     - 182 ps, -172 ps
+     - 117 ps, -107 ps
+     - 46 ps, -36 ps
    * - Slowest common mode of the sweep
      - 0.85 V
      - 0.55 V
@@ -338,31 +338,31 @@ return.
      - 0.65 V
      - 1.05 V
    * - Least timing margin to the flip-flop window, PRBS15
-     - 901 ps
-     - 704 ps
-     - 817 ps
-     - 597 ps
-     - 985 ps
+     - 889 ps
+     - 695 ps
+     - 799 ps
+     - 594 ps
+     - 993 ps
    * - CPU time of the model bench
-     - 172 s
-     - 134 s
-     - 133 s
-     - 128 s
-     - 139 s
+     - 307 s
+     - 270 s
+     - 237 s
+     - 232 s
+     - 248 s
 
 The least timing margin is taken over the five common modes. At tt the worst edge error against the
-whole-lane transient is 1.9%, on the falling 200 mV step (model 722 ps, transistors 709 ps). On the
-offset record the rising edges (580 ps to 597 ps) agree within 0.4% and the falling edges (941 ps to
-1000 ps) within 1.6%.
+whole-lane transient is 2.0%, on the falling 200 mV step (model 729 ps, transistors 715 ps). On the
+offset record the rising edges (590 ps to 606 ps) agree within 0.3% and the falling edges (946 ps to
+1005 ps) within 1.7%.
 
 Loopback transmitter
 --------------------
 
 The transmitter is a current-mode SLVS-400 driver. A PMOS source of 160 cascoded fingers feeds 2 mA
 into an H-bridge of four nfet_01v8 switches (w = 60 um, l = 0.15 um), and the 100 ohm termination at
-the far end turns the steered current into the differential swing. With ``lo`` high, 120 of the source
-fingers are turned off and the bridge carries 0.5 mA. The bridge returns to vss through a bottom NMOS in
-triode, whose gate sets the output common mode.
+the far end turns the steered current into the differential swing. With ``lo`` high, the current of 120
+source fingers is steered to vss at their cascode drains and the bridge carries 0.5 mA. The bridge
+returns to vss through a bottom NMOS in triode, whose gate sets the output common mode.
 
 The common mode is held by a replica of one path of the bridge: four source fingers, one upper and one
 lower switch of 1/40 width with their gates at vdd, one finger of each part of the bottom device, and a
@@ -402,8 +402,12 @@ follower, so the crossing follows the nfet threshold and the supply.
      - digital input
      - transmit clock
    * - lo
-     - digital input, static
-     - high for 0.5 mA and 50 mV of swing, low for 2 mA and 200 mV
+     - digital input
+     - the bridge carries 0.5 mA with lo high, for 50 mV of swing, and 2 mA with lo low, for 200 mV.
+       lo may change while data runs.
+   * - en
+     - digital input
+     - high to operate; low turns the driver off
    * - ibias
      - analog input
      - 10 uA bias current, sourced into the pin from vdd
@@ -433,47 +437,50 @@ flip-flop takes the transmitter's bench clock delayed by 0.69 ns at 400 Mb/s and
      - Where
    * - Differential output into 100 ohm, ``lo`` low
      - 180 mV to 220 mV
-     - 197.8 mV
+     - 197.1 mV
      - ss_cold
    * - Differential output into 100 ohm, ``lo`` high
      - 45 mV to 55 mV
-     - 49.5 mV
-     - ss_hot
+     - 49.4 mV
+     - ss_cold
    * - Output common mode into 100 ohm, both data states and modes
      - 170 mV to 230 mV
-     - 183.3 mV (215.5 mV at the other end)
+     - 183.0 mV (215.2 mV at the other end)
      - ss_hot (ss_cold), ``lo`` low
    * - Output common-mode sigma, 30 fixed-seed samples
      - none
-     - 2.15 mV with ``lo`` low, 2.41 mV with ``lo`` high
+     - 2.88 mV with ``lo`` low, 2.51 mV with ``lo`` high
      - tt
    * - Phase margin of the common-mode loop
      - at least 45 degrees
-     - 58.2 degrees
+     - 58.1 degrees
      - ff_cold, ``lo`` high
    * - 20% to 80% transition across 100 ohm, PRBS7 at 400 Mb/s
      - at most 250 ps
-     - 84 ps
+     - 83 ps
      - ss_hot
    * - Common-mode ripple peak-to-peak, PRBS7 at 400 Mb/s
      - at most 50 mV
-     - 36.8 mV
+     - 36.5 mV
      - sf_cold
    * - Common-mode dip and spike
      - none
-     - 29.2 mV and 8.1 mV
-     - ff_cold and sf_cold
+     - 28.2 mV and 8.9 mV
+     - ss_hot and sf_cold
    * - Supply power, PRBS7 at 400 Mb/s, bias, replica, pre-driver and flip-flop included
      - at most 4.4 mW (goal 4.0 mW)
-     - 3.996 mW
+     - 3.992 mW
      - tt
    * - Common mode once settled after a 0 to vdd ramp in 1 us
      - 170 mV to 230 mV
-     - 186.6 mV
+     - 181.1 mV
      - ss_hot
-   * - Settling of the common mode to within 10 mV after the ramp
+   * - Settling of the common mode to within 10 mV after the 1 us ramp. After a faster ramp, or once
+       ``en`` rises, the common mode takes longer: tx_wake_ns, the time from ``en`` rising to the first
+       bit from which every later bit holds its swing within 10% and its common mode within 170 mV to
+       230 mV, is 719 ns to 800 ns.
      - none
-     - 355 ns
+     - 317.5 ns
      - ss_hot
    * - Loopback PRBS7 errors, 400 Mb/s, 127 bits, full swing after the ramp and ``lo`` high
      - 0
@@ -485,10 +492,10 @@ flip-flop takes the transmitter's bench clock delayed by 0.69 ns at 400 Mb/s and
      - tt
 
 The common mode into the ideal 100 ohm moves with the resistor corner (183 mV with high resistors at
-ss_hot, 212 mV to 216 mV with low ones), because the replica's load is res_high_po and the bench's
+ss_hot, 212 mV to 215 mV with low ones), because the replica's load is res_high_po and the bench's
 termination is not; into the lane's own res_high_po termination the two track, and the loopback keeps
 199 mV to 202 mV at the lane's pins. There the lane sees 84 mV to 114 mV from high to low with ``lo``
-high, as the termination moves, and 398 mV at full swing (tt, 600 Mb/s).
+high, as the termination moves, and 337 mV to 456 mV at full swing.
 
 .. list-table:: Transmitter figures at each corner
    :header-rows: 1
@@ -501,45 +508,45 @@ high, as the termination moves, and 398 mV at full swing (tt, 600 Mb/s).
      - Ripple (mV)
      - Settling after the ramp (ns)
    * - tt
-     - 199.3, 49.9
-     - 200.3, 200.4
-     - 82.5, 69.8
-     - 76
-     - 28.7
-     - 112.5
+     - 199.1, 49.8
+     - 200.2, 200.5
+     - 77.6, 70.0
+     - 74
+     - 27.9
+     - 120
    * - ss_cold
-     - 197.8, 49.5
-     - 215.5, 204.7
-     - 74.8, 60.4
-     - 72
-     - 23.5
-     - 302.5
+     - 197.1, 49.4
+     - 215.2, 204.6
+     - 66.0, 60.0
+     - 71
+     - 23.0
+     - 242.5
    * - sf_cold
-     - 198.1, 49.6
-     - 201.4, 201.0
-     - 78.7, 61.4
-     - 84
-     - 36.8
-     - 167.5
+     - 197.7, 49.5
+     - 201.3, 201.0
+     - 71.8, 61.4
+     - 82
+     - 36.5
+     - 127.5
    * - ss_hot
-     - 197.8, 49.5
-     - 183.3, 196.7
-     - 89.5, 78.2
-     - 84
-     - 30.4
-     - 355
+     - 197.3, 49.4
+     - 183.0, 196.9
+     - 86.8, 78.8
+     - 83
+     - 30.9
+     - 317.5
    * - ff_cold
-     - 200.1, 50.0
-     - 212.1, 203.0
-     - 72.1, 58.2
-     - 81
-     - 34.4
-     - 35
+     - 200.0, 50.0
+     - 212.1, 203.1
+     - 62.3, 58.1
+     - 79
+     - 33.1
+     - 112.5
 
-At tt with PRBS7 at 400 Mb/s the transmitter draws 3.996 mW from the 1.8 V supply. This total includes
+At tt with PRBS7 at 400 Mb/s the transmitter draws 3.992 mW from the 1.8 V supply. This total includes
 the bridge, the replica, the error amplifier and its bias with ``ibias``, the pre-driver and the
-flip-flop. At the dc operating point of the tx_dc bench (tt) the driver and its bias draw 2.09 mA
-with ``lo`` low and 0.60 mA with ``lo`` high.
+flip-flop. At the dc operating point of the tx_dc bench (tt) the driver and its bias draw 2.09 mA,
+the same in both modes, since the switched fingers' current is steered to vss.
 
 Transmitter output across 100 ohm at tt, from the tx_tran bench, and the loopback at the lane's pins at
 tt after the supply ramp, from the tx_startup bench (extracted layouts):
@@ -577,19 +584,19 @@ schematic in LVS. The wiring capacitance is the total extracted from the layout.
    * - rx_sum
      - 2042
      - 3500
-     - 264
+     - 295
    * - rx_buf
-     - 47
+     - 97
      - 100
-     - 8.6
+     - 21.6
    * - tx_pre
      - 262
      - 300
      - 60.0
    * - tx_drv
-     - 8569
+     - 7219
      - 3000
-     - 1724
+     - 1587
 
 tx_drv is over its area goal, which stands open in ``signoff/pending``. The 164 source fingers needed
 for the replica's match, their cascodes, the bottom devices and the amplifier pair put the smallest

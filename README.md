@@ -9,8 +9,8 @@ rises, and it varies by 36% to 49% over the common-mode range at the five corner
 figure below). A folded summing stage adds the four drain currents and closes them into a transimpedance
 stage with a class-AB output, which drives an inverter buffer and a sky130_fd_sc_hd__dfxtp_1 flip-flop
 clocked by the system. In the transmitter, a dfxtp_1 flip-flop and a pre-driver switch an H-bridge of four
-NMOS switches fed by a 2 mA PMOS source (0.5 mA with `lo` high), and a 1/40 replica of one bridge path
-with an error amplifier holds the output common mode at `vcmref` (0.2 V). Every block is hand-written
+NMOS switches fed by a 2 mA PMOS source (the bridge carries 0.5 mA with `lo` high), and a 1/40 replica
+of one bridge path with an error amplifier holds the output common mode at `vcmref` (0.2 V). Every block is hand-written
 SPICE on the kit's 1.8 V devices.
 
 ```
@@ -28,7 +28,7 @@ SPICE on the kit's 1.8 V devices.
 
 ## Results
 
-Each row has two figures, from two runs of the same benches, limits and corners on 2026-12-24:
+Each row has two figures, from two runs of the same benches, limits and corners on 2026-12-25:
 
 - **extracted**: `signoff run signoff/onda_rail.toml` (the run of `make` in the clean-clone `.ci/run`
   timed below; file `build/signoff/onda_rail/spec/table.md`), with all six leaves of both lanes
@@ -37,6 +37,10 @@ Each row has two figures, from two runs of the same benches, limits and corners 
   (devices and wiring capacitance).
 - **schematic**: `make prelayout` (`signoff run prelayout/onda_rail.toml`, outside CI, on the same
   commit), the same lane and transmitter with every leaf and kit cell as its schematic.
+
+The 1 Gb/s row and the 600 Mb/s loopback row are the project's stretch rows in `stretch/stretch.toml`.
+Their extracted figures come from `make stretch` on the same commit, outside CI, and they have no
+schematic run.
 
 Both keep the estimated wire loads between blocks in `circuits/rx_lane.spice` and `circuits/tx_lane.spice`.
 The two model rows come from the model bench, which takes its parameters from its own block benches on
@@ -48,49 +52,55 @@ the netlists of that run, so their columns say which netlists the model was fitt
 | row | limit | schematic | extracted | status |
 |---|---|---|---|---|
 | PRBS7, 400 Mb/s, 100 mV, at 0.1, 0.2, 0.9 V and vdd - 0.3 V (errors in 127 bits) | 0 | 0, every corner | 0, every corner | met |
-| delay spread over those four common modes, 200 mV step | 300 ps | 60 ps, sf_cold | 84 ps, ss_hot | met |
-| duty cycle, 200 MHz clock, 100 mV, 0.2 V | 45% to 55% | 49.8% to 51.8% | 49.7% to 51.8% | met |
-| input offset sigma, 30 fixed-seed samples at tt | 5 mV | 3.63 mV at 0.2 V, 2.40 mV at 1.2 V | 3.66 mV at 0.2 V, 2.71 mV at 1.2 V | met |
-| supply power, PRBS7 at 400 Mb/s, tt | 1.8 mW | 1.20 mW, 0.1 V | 1.22 mW, 0.1 V | met |
+| delay spread over those four common modes, 200 mV step | 300 ps | 60 ps, sf_cold | 87 ps, ss_hot | met |
+| duty cycle, 200 MHz clock, 100 mV, 0.2 V, devices without mismatch | 45% to 55% | 49.8% to 51.8% | 49.7% to 51.8% | met |
+| input offset sigma, 30 fixed-seed samples at tt | 5 mV | 2.95 mV at 0.2 V, 2.19 mV at 1.2 V | 3.71 mV at 0.2 V, 2.46 mV at 1.2 V | met |
+| supply power, PRBS7 at 400 Mb/s, tt | 1.8 mW | 1.20 mW, 0.1 V | 1.21 mW, 0.1 V | met |
 | PRBS15 through the model, +15 mV (3 sigma) offset, five common modes (model) | 0 | 0, every corner | 0, every corner | met |
-| model against transistors, worst edge delay at 0.2 V, tt (model) | 15% | 1.7% | 1.9% | met |
+| model against transistors, worst edge delay at 0.2 V, tt (model) | 15% | 1.6% | 2.0% | met |
 | PRBS7 at 600 Mb/s (stretch) | 0 | 0, tt | 0, tt | met |
-| PRBS7 at 1 Gb/s, four common modes, one sampling phase chosen at tt (stretch) | 0 | 0, every corner | 0, every corner | met |
-| delay spread, 0.1 V to vdd - 0.3 V in 50 mV steps (project row) | 300 ps | 61 ps, sf_cold | 85 ps, ss_hot | met |
+| PRBS7 at 1 Gb/s, four common modes, one sampling phase chosen at tt (stretch) | 0 | not run | 0, every corner | met |
+| delay spread, 0.1 V to vdd - 0.3 V in 50 mV steps (project row) | 300 ps | 62 ps, sf_cold | 88 ps, ss_hot | met |
 | PRBS7 at 100 mV between the specified common modes (project row) | 0 | 0, every corner | 0, every corner | met |
 | received swing at the pins (project row) | at least 98 mV | 100 mV | 100 mV | met |
-| transimpedance loop phase margin (project row) | at least 45 degrees | 84.1 degrees, tt, vdd - 0.3 V | 79.2 degrees, sf_cold, vdd - 0.3 V | met |
-| transmitter swing into 100 ohm, `lo` low (project row) | 180 to 220 mV | 197.8 mV, ss_cold | 197.8 mV, ss_cold | met |
-| transmitter swing into 100 ohm, `lo` high (project row) | 45 to 55 mV | 49.5 mV, ss_hot | 49.5 mV, ss_hot | met |
-| transmitter common mode, both modes (project row) | 170 to 230 mV | 183.2 mV, ss_hot, `lo` low | 183.3 mV, ss_hot, `lo` low | met |
-| common-mode loop phase margin, both modes (project row) | at least 45 degrees | 60.4 degrees, ff_cold, `lo` high | 58.2 degrees, ff_cold, `lo` high | met |
-| 20% to 80% transition into 100 ohm (project row) | at most 250 ps | 79 ps, ss_hot | 84 ps, ss_hot | met |
-| common-mode ripple, PRBS7 at 400 Mb/s (project row) | at most 50 mV | 42.7 mV, sf_cold | 36.8 mV, sf_cold | met |
-| transmitter power, PRBS7 at 400 Mb/s, tt (project row) | 4.4 mW (goal 4.0 mW) | 3.947 mW | 3.996 mW | met |
-| common mode once settled after a 0 to vdd ramp in 1 us (project row) | 170 to 230 mV | 187.3 mV, ss_hot | 186.6 mV, ss_hot | met |
+| transimpedance loop phase margin (project row) | at least 45 degrees | 84.2 degrees, tt, vdd - 0.3 V | 78.5 degrees, sf_cold, vdd - 0.3 V | met |
+| transmitter swing into 100 ohm, `lo` low (project row) | 180 to 220 mV | 197.1 mV, ss_cold | 197.1 mV, ss_cold | met |
+| transmitter swing into 100 ohm, `lo` high (project row) | 45 to 55 mV | 49.4 mV, ss_cold | 49.4 mV, ss_cold | met |
+| transmitter common mode, both modes (project row) | 170 to 230 mV | 182.9 mV, ss_hot, `lo` low | 183.0 mV, ss_hot, `lo` low | met |
+| common-mode loop phase margin, both modes (project row) | at least 45 degrees | 59.8 degrees, ff_cold, `lo` high | 58.1 degrees, ff_cold, `lo` high | met |
+| 20% to 80% transition into 100 ohm (project row) | at most 250 ps | 77 ps, sf_cold | 83 ps, ss_hot | met |
+| common-mode ripple, PRBS7 at 400 Mb/s (project row) | at most 50 mV | 39.0 mV, sf_cold | 36.5 mV, sf_cold | met |
+| transmitter power, PRBS7 at 400 Mb/s, tt (project row) | 4.4 mW (goal 4.0 mW) | 3.943 mW | 3.992 mW | met |
+| common mode once settled after a 0 to vdd ramp in 1 us (project row) | 170 to 230 mV | 182.5 mV, ss_hot | 181.1 mV, ss_hot | met |
 | loopback PRBS7 at 400 Mb/s, full swing, after the ramp (project row) | 0 | 0, every corner | 0, every corner | met |
 | loopback PRBS7 at 400 Mb/s, `lo` high (project row) | 0 | 0, every corner | 0, every corner | met |
-| loopback PRBS7 at 600 Mb/s, both modes (stretch) | 0 | 0, tt | 0, tt | met |
+| loopback PRBS7 at 600 Mb/s, both modes (stretch) | 0 | not run | 0, tt | met |
 
-Extraction adds 90 to 150 ps to the 200 mV step delay (tt: 618 to 659 ps on the schematic, 709 to 771 ps
-extracted; ss_hot: 804 to 870 ps and 923 to 1023 ps), most at vdd - 0.3 V, where the nmos pair's folding
+With mismatch, the duty cycle moves with the input offset, and some mismatch samples fall outside 45% to
+55%.
+
+Extraction adds 86 to 158 ps to the 200 mV step delay (tt: 624 to 664 ps on the schematic, 715 to 778 ps
+extracted; ss_hot: 812 to 879 ps and 934 to 1037 ps), most at vdd - 0.3 V, where the nmos pair's folding
 nodes carry the most wiring. The extracted clock buffer and flip-flop also lengthen the lane's clock
 path, which the model bench measures as 111 to 175 ps over the corners against 92 to 135 ps in the
 previous run, where the kit's cells were schematics. The schematic run ends in `SIGNOFF PASS` as well. The extracted run, made by `.ci/run` in a clean clone, ends in
-`SIGNOFF PASS`. Its three planted faults were caught: `nmos_drains_swapped` by `prbs7_typical` (63 errors at
+`SIGNOFF PASS`. Its four planted faults were caught: `nmos_drains_swapped` by `prbs7_typical` (63 errors at
 tt, vdd - 0.3 V), `vcn_vss` (the lower cascode gates of rx_sum on vss, in its schematic and layout
-script) by `model_delay` (100%, no edge) and `tx_amp_inputs_swapped` (the error amplifier's inputs
+script) by `model_delay` (100%, no edge), `tx_amp_inputs_swapped` (the error amplifier's inputs
 exchanged in tx_drv's schematic and layout script) by `tx_loop` (-180 degrees at every corner in both
-modes, the return ratio at 1 Hz being negative). The same run records unbounded stretch rows: at every
-corner the input-referred noise estimate (482 to 602 uV at 0.2 V, 298 to 393 uV at 1.2 V), the variation
-of the input pairs' total transconductance over common mode (36% to 49%), the transmitter's common-mode
-dip (17.3 to 29.2 mV) and spike (2.5 to 8.1 mV) and its settling after the supply ramp (35 to 355 ns,
-ss_hot slowest); at tt the transmitter's common-mode sigma over 30 fixed-seed mismatch samples (2.15 mV
-with `lo` low, 2.41 mV with `lo` high). Through the loopback channel the lane's pins see 84 to 114 mV
-from high to low with `lo` high at the five corners and 398 mV at full swing (tt, 600 Mb/s), at 199 to
-202 mV of common mode. The lane's clock in the loopback benches is the transmitter's bench clock delayed
-by 0.69 ns at 400 Mb/s and 1.1 ns at 600 Mb/s, chosen at tt on the extracted netlists (see the design
-notes). What is not met stands in `signoff/pending`: tx_drv's area goal.
+modes, the return ratio at 1 Hz being negative) and `series_pfet_shorted` (rx_sum's output-stage series
+pfet strapped, in its schematic and layout script) by `rx_off_current` (182 to 447 uA at every corner).
+The same run records unbounded stretch rows: at every corner the input-referred noise estimate (476 to
+595 uV at 0.2 V, 295 to 389 uV at 1.2 V), the variation of the input pairs' total transconductance over
+common mode (36% to 49%), the transmitter's common-mode dip (16.4 to 28.2 mV) and spike (2.7 to 8.9 mV)
+and its settling after the 1 us supply ramp (112.5 to 317.5 ns, ss_hot slowest); at tt the
+transmitter's common-mode sigma over 30 fixed-seed mismatch samples (2.88 mV with `lo` low, 2.51 mV with
+`lo` high). After a faster ramp, or once `en` rises, the common mode takes longer: `tx_wake_ns`, from
+`en` rising to the first bit from which every later bit holds the `tx_wake` limits, is 719 to 800 ns. Through the loopback channel
+the lane's pins see 84 to 114 mV from high to low with `lo` high, at 199 to 202 mV of common mode, and
+337 to 456 mV at full swing, at the five corners. The lane's clock in the loopback benches is the
+transmitter's bench clock delayed by 0.69 ns at 400 Mb/s and 1.1 ns at 600 Mb/s, chosen at tt on the
+extracted netlists (see the design notes). What is not met stands in `signoff/pending`: tx_drv's area goal and the CPU time of `.ci/run`.
 
 Each drawn leaf also has an analog configuration of its own, run by `make` and CI, with only that leaf
 drawn and the other leaves as schematics. From the runs of `signoff/LEAF.toml` in the same `.ci/run`,
@@ -98,12 +108,12 @@ each ending in `SIGNOFF PASS` except tx_drv's, which ends in `SIGNOFF OPEN` on i
 
 | leaf | DRC (Magic, KLayout) | LVS | row, five corners | area (goal) | wiring capacitance | fault |
 |---|---|---|---|---|---|---|
-| rx_term | 0 errors | match | PRBS7 at 0.1 V: 0 errors | 109 um2 (at most 150) | 6.9 fF | none |
-| rx_input | 0 errors | match | delay spread 35 to 62 ps, worst sf_cold (limit 300 ps) | 1626 um2 (at most 2500) | 254 fF | `pmos_well_vdd` caught by LVS |
-| rx_sum | 0 errors | match | delay spread 61 to 86 ps, worst ss_hot (limit 300 ps) | 2042 um2 (at most 3500) | 264 fF | none here; `vcn_vss` is planted in the lane's configuration |
-| rx_buf | 0 errors | match | duty 49.6% to 51.9%, worst ss_hot (45% to 55%) | 47 um2 (at most 100) | 8.6 fF | none |
-| tx_pre | 0 errors | match | tx_edges 72 to 82 ps, worst sf_cold (at most 250 ps) | 262 um2 (at most 300) | 60 fF | none here; `tx_amp_inputs_swapped` patches tx_drv in the lane's configuration |
-| tx_drv | 0 errors | match | tx_vcm 183.3 to 215.5 mV, both modes (170 to 230 mV) | 8569 um2 (at most 3000, open) | 1724 fF | `tx_sense_off_centre` (the amplifier reads the replica load's lowest tap with `lo` low, in the schematic and the layout script) caught by tx_vcm, 268 to 277 mV at every corner |
+| rx_term | 0 errors | match | delay spread 37 to 60 ps, worst sf_cold (limit 300 ps) | 109 um2 (at most 150) | 6.9 fF | none |
+| rx_input | 0 errors | match | delay spread 34 to 63 ps, worst sf_cold (limit 300 ps) | 1626 um2 (at most 2500) | 254 fF | `pmos_well_vdd` caught by LVS |
+| rx_sum | 0 errors | match | delay spread 60 to 89 ps, worst ss_hot (limit 300 ps) | 2042 um2 (at most 3500) | 295 fF | none here; `vcn_vss` and `series_pfet_shorted` are planted in the lane's configuration |
+| rx_buf | 0 errors | match | duty 49.6% to 51.9%, worst ss_hot (45% to 55%) | 97 um2 (at most 100) | 21.6 fF | none |
+| tx_pre | 0 errors | match | tx_edges 71 to 81 ps, worst sf_cold (at most 250 ps) | 262 um2 (at most 300) | 60 fF | none here; `tx_amp_inputs_swapped` patches tx_drv in the lane's configuration |
+| tx_drv | 0 errors | match | tx_vcm 183.0 to 215.2 mV, both modes (170 to 230 mV) | 7219 um2 (at most 3000, open) | 1587 fF | `tx_sense_off_centre` (the amplifier reads the replica load's lowest tap with `lo` low, in the schematic and the layout script) caught by tx_vcm, 268 to 277 mV at every corner |
 
 ## Blocks
 
@@ -111,12 +121,12 @@ each ending in `SIGNOFF PASS` except tx_drv's, which ends in `SIGNOFF OPEN` on i
 |---|---|---|---|
 | rx_term | circuits/rx_term.spice | inp inn vss | 100 ohm differential termination, two 5.73 um x 2.25 um res_high_po in parallel |
 | rx_input | circuits/rx_input.spice | inp inn fnp fnn fpp fpn vbp vref vdd vss | PMOS and NMOS pairs, PMOS tail, current switch and the mirror into the NMOS tail |
-| rx_sum | circuits/rx_sum.spice | fnp fnn fpp fpn out ibias vbp vref vdd vss | bias master, folded summing stage, class-AB output inverter with 10 kohm feedback |
+| rx_sum | circuits/rx_sum.spice | fnp fnn fpp fpn out ibias en vbp vref vdd vss | bias master, folded summing stage, class-AB output inverter with 10 kohm feedback |
 | rx_buf | circuits/rx_buf.spice | in out vdd vss | two inverters; the first is a copy of the rx_sum output inverter |
-| rx_lane | circuits/rx_lane.spice | inp inn ibias clk rxo dout vdd vss | top level with the kit flip-flop and estimated wire loads between blocks |
+| rx_lane | circuits/rx_lane.spice | inp inn ibias clk en rxo dout vdd vss | top level with the kit flip-flop and estimated wire loads between blocks |
 | tx_pre | circuits/tx_pre.spice | d a ab vdd vss | the two gate drives of the bridge from the flip-flop's output, crossing at 1.1 to 1.3 V |
-| tx_drv | circuits/tx_drv.spice | a ab outp outn ibias vcmref lo vdd vss | 2 mA PMOS source (0.5 mA with `lo`), four NMOS bridge switches, bottom device, 1/40 replica with its load and the error amplifier |
-| tx_lane | circuits/tx_lane.spice | din clk lo ibias vcmref outp outn vdd vss | transmitter top level with the kit flip-flop and estimated wire loads |
+| tx_drv | circuits/tx_drv.spice | a ab outp outn ibias vcmref lo en vdd vss | 2 mA PMOS source (the bridge carries 0.5 mA with `lo` high), four NMOS bridge switches, bottom device, 1/40 replica with its load and the error amplifier |
+| tx_lane | circuits/tx_lane.spice | din clk lo en ibias vcmref outp outn vdd vss | transmitter top level with the kit flip-flop and estimated wire loads |
 
 Every leaf is drawn (see Layout), and no leaf's schematic carries a wire load of its own, since
 extraction gives it. The lane's and the transmitter's top levels are not sign-off cells; they keep their
@@ -185,25 +195,23 @@ On a fresh machine:
 `.ci/run` installs the Python packages, runs `make test` and `make`, and prints `signoff/pending`.
 
 `.ci/run` on a clean clone with an empty HOME (tests, stimuli, the six layouts and the seven sign-off
-runs with their five planted faults, every leaf and kit cell extracted in `signoff/onda_rail.toml`, the
-model bench and the transmitter's benches at every corner) took 1691 s of wall time and 174 minutes of
-CPU time (10325 s user and 107 s system) on this machine with 8 cores on 2026-12-24, of which the spec
-check of `signoff/onda_rail.toml` took 1449 s and its three faults 126 s. That leaves 16 of the 190 CPU
-minutes free. A last clean-clone run, after commits that changed only documents, the plots, the
-plots' caption and its test, gave the same figures in every row and took 1648 s and 165 CPU minutes (9788 s user and 106 s system).
-Within CI's 120 minutes a machine with 2 cores has about 87 minutes of wall time for 174 CPU minutes; it
-has not been run on one. The last clean-clone run with only rx_input and rx_sum extracted took
-164 CPU minutes. In the run above the model bench took 172 s of one core at tt and 128 s to 139 s at
-the other corners.
+runs with their six planted faults, every leaf and kit cell extracted in `signoff/onda_rail.toml`, the
+model bench and the transmitter's benches at every corner) took 2284 s of wall time and 244 minutes of
+CPU time (14459 s user and 153 s system) on this machine with 8 cores on 2026-12-25, of which the spec
+check of `signoff/onda_rail.toml` took 1832 s and its four faults 241 s. That is 54 CPU minutes over the
+budget of 190. A machine with 2 cores would need about 122 minutes of wall time, more than CI's 120;
+it has not been run on one. The overrun stands in `signoff/pending`. By the file times of its run
+folders, the spec check spent about 67 CPU minutes in `tx_startup`, 29 in `prbs7`, 25 in the model
+bench, 19 in `offset`, 18 in `tx_tran` and 16 in `tx_wake`. The model bench took 307 s of one core at
+tt and 232 s to 270 s at the other corners.
 
-Extraction writes one device per finger, so the extracted tx_drv holds 547 devices in place of the
-schematic's 59 instances, and the transmitter's transients slow down most. One start-up record (1.77 us,
-50 ps step limit, `signoff sim signoff/onda_rail.toml tx_startup --corner ss_hot`) took 712 s of one core
-with every leaf and kit cell extracted, against about 4 minutes with the transmitter as its schematic;
-the loopback bench at ss_hot (three runs) took 391 s and `tx_tran` at ss_hot 146 s. One PRBS7 transient
-at ss_cold and 0.2 V took 47 s of one core with rx_input and rx_sum extracted and 17 s with every leaf as
-its schematic. On the same commit as the run above, `make prelayout` took 236 s of wall time and
-28 CPU minutes, run after `.ci/run`.
+Extraction writes one device per finger, so the extracted tx_drv holds 416 devices in place of the
+schematic's 60 instances, and the transmitter's transients slow down most. In the run above, by the
+file times of its run folders, one start-up record (1.77 us, 50 ps step limit) took about 770 s of one
+core at ss_hot and 890 s at tt, the loopback record with `lo` high about 160 s and `tx_tran` about
+200 s at ss_hot, and one PRBS7 record at ss_cold and 0.2 V about 26 s. On the same commit, after
+`.ci/run`, `make prelayout` took 577 s of wall time and 61 CPU minutes, and `make stretch`, run beside
+it, 345 s and 12 CPU minutes.
 
 ## Budgets
 
@@ -216,7 +224,7 @@ Supply current at tt, 1.80 V, from the operating point and the sign-off run's po
 | bias master and its four branches | 49 uA |
 | class-AB output inverter at rest | about 100 uA |
 | buffer and flip-flop, 400 Mb/s | about 15 uA |
-| total, measured in the PRBS7 runs of both runs above | 647 to 669 uA (1.17 to 1.20 mW on the schematic), 656 to 677 uA (1.18 to 1.22 mW) extracted |
+| total, measured in the PRBS7 runs of both runs above | 645 to 666 uA (1.16 to 1.20 mW on the schematic), 654 to 674 uA (1.18 to 1.21 mW) extracted |
 
 Input offset sigma at tt from a sensitivity run (1 mV on each gate in turn, scaled by the kit's threshold
 mismatch), with the 30-sample result of the sign-off run beside it:
@@ -229,8 +237,8 @@ mismatch), with the 30-sample result of the sign-off run beside it:
 | lower cascodes | 1.13 mV | under 0.3 mV |
 | output inverter against its copy in rx_buf | 0.9 mV | 0.6 mV |
 | total | 3.23 mV | 2.34 mV |
-| 30 fixed-seed samples, schematic (`make prelayout`) | 3.63 mV | 2.40 mV |
-| 30 fixed-seed samples, every leaf extracted (`make`) | 3.66 mV | 2.71 mV |
+| 30 fixed-seed samples, schematic (`make prelayout`) | 2.95 mV | 2.19 mV |
+| 30 fixed-seed samples, every leaf extracted (`make`) | 3.71 mV | 2.46 mV |
 
 Transmitter supply current at tt, 1.80 V, from the operating point of `tx_dc` on the schematic and the
 power figure of `tx_tran` in the extracted sign-off run; the pre-driver's share is the difference:
@@ -241,6 +249,6 @@ power figure of `tx_tran` in the extracted sign-off run; the pre-driver's share 
 | replica, 1/40 of the bridge | 50 uA |
 | error amplifier and bias, `ibias` included | 52 uA |
 | pre-driver and flip-flop at 400 Mb/s | about 130 uA |
-| total, PRBS7 at 400 Mb/s | 2.22 mA (3.996 mW, against 4.4 mW and a goal of 4.0 mW) |
-| total with `lo` high, driver alone | 0.60 mA |
+| total, PRBS7 at 400 Mb/s | 2.22 mA (3.992 mW, against 4.4 mW and a goal of 4.0 mW) |
+| total with `lo` high, driver alone | the same in both modes, since the switched fingers' current is steered to vss |
 
