@@ -8,6 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PLOT_OPTIONS ?=
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# numpy's OpenBLAS starts a spinning thread per core in every post script and test, which more than
+# triples their CPU time; one thread is enough for them
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: all stim layout pictures plots signoff crossings stretch prelayout resistance test clean
 
 all: signoff
