@@ -344,11 +344,11 @@ return.
      - 594 ps
      - 993 ps
    * - CPU time of the model bench
-     - 307 s
-     - 270 s
-     - 237 s
-     - 232 s
-     - 248 s
+     - 245 s
+     - 188 s
+     - 191 s
+     - 190 s
+     - 211 s
 
 The least timing margin is taken over the five common modes. At tt the worst edge error against the
 whole-lane transient is 2.0%, on the falling 200 mV step (model 729 ps, transistors 715 ps). On the

@@ -645,3 +645,31 @@ to the first bit from which every later judged bit holds both limits.
   85.5 ps against 75.7 ps at the 10 ps step, and at ss_hot the ripple read 27.8 mV against 30.4 mV and the
   dip 25.3 mV against 27.9 mV, because the coarser step puts about 2 time points on each edge against 12.
   The ripple row would be eased, so ``tx_tran`` keeps its own record at the 10 ps step.
+
+CI time
+-------
+
+Release 6 added the wake and mode-change records and the fourth fault, and the clean-clone ``.ci/run``
+went from 174 CPU minutes to 244, then to 302 in a later run of the same benches on a busier machine,
+against the 190 that keep CI inside 120 minutes on 2 cores. The start-up records cost most. At tt one
+took 821 s of one core run alone, the five of them took about 113 CPU minutes by file times in the
+302-minute run, and in another run the one at ff_cold passed sign-off's 30 minutes a run and stopped
+the check.
+
+- **Spinning BLAS threads.** Each post script and test imported numpy, whose OpenBLAS starts a thread
+  per core that spins. The test suite took 138 s of CPU against 59 s with one thread, and a post script
+  1.1 s against 0.3 s. The Makefile now sets ``OPENBLAS_NUM_THREADS`` to 1.
+- **Start-up time-out.** The start-up bench has 90 minutes a run, since a record that takes 12 to 15
+  minutes on a quiet machine took over 30 on a busy one.
+- **Step-limit trials.** Decks from the sign-off run were run again alone, one core each, with a coarser
+  step limit, against their own sign-off figures. ``delay`` at 20 ps in place of 5 ps took 11 s against
+  38 s, and moved the edges by up to 0.6 ps at tt and 3.4 ps at ss_hot, where the spread fell from 86.7 ps
+  to 84.5 ps. ``duty`` at 20 ps took 15 s against 29 s, at 51.33% against 51.32%. ``cm_sweep`` at 20 ps
+  took 87 s against 145 s, and its spread moved from 65.4 ps to 66.8 ps at tt and from 87.9 ps to
+  86.6 ps at ss_hot. ``tx_tran`` at 20 ps took 159 s against 189 s, and the ripple at ss_hot fell from
+  30.9 mV to 30.4 mV. ``tx_wake`` at 100 ps in place of 50 ps took 159 s against 188 s and moved the
+  common mode at tt from 196.2 mV to 194.0 mV. ``tx_modes`` at 100 ps took 80 s against 118 s, within
+  0.6 mV. The model bench with its lane runs at 50 ps took 129 s of simulation at tt and moved the
+  fitted pin capacitance from 831 fF to 858 fF. The start-up record at 100 ps took 1110 s against 821 s,
+  because the coarser step failed more often. Together these would save about 25 CPU minutes, each moves
+  a figure and some ease a row, so no step was changed, and the overrun stays in ``signoff/pending``.

@@ -194,24 +194,28 @@ On a fresh machine:
 
 `.ci/run` installs the Python packages, runs `make test` and `make`, and prints `signoff/pending`.
 
-`.ci/run` on a clean clone with an empty HOME (tests, stimuli, the six layouts and the seven sign-off
+`.ci/run` in a clean clone with an empty HOME (tests, stimuli, the six layouts and the seven sign-off
 runs with their six planted faults, every leaf and kit cell extracted in `signoff/onda_rail.toml`, the
-model bench and the transmitter's benches at every corner) took 2284 s of wall time and 244 minutes of
-CPU time (14459 s user and 153 s system) on this machine with 8 cores on 2026-12-25, of which the spec
-check of `signoff/onda_rail.toml` took 1832 s and its four faults 241 s. That is 54 CPU minutes over the
-budget of 190. A machine with 2 cores would need about 122 minutes of wall time, more than CI's 120;
-it has not been run on one. The overrun stands in `signoff/pending`. By the file times of its run
-folders, the spec check spent about 67 CPU minutes in `tx_startup`, 29 in `prbs7`, 25 in the model
-bench, 19 in `offset`, 18 in `tx_tran` and 16 in `tx_wake`. The model bench took 307 s of one core at
-tt and 232 s to 270 s at the other corners.
+model bench and the transmitter's benches at every corner) took 2929 s of wall time and 302 minutes of
+CPU time (17991 s user and 154 s system) on this machine with 8 cores on 2026-12-25, of which the spec
+check of `signoff/onda_rail.toml` took 2419 s and its four faults 287 s. That is 112 CPU minutes over
+the budget of 190, and a machine with 2 cores would need about 150 minutes of wall time, more than
+CI's 120. It has not been run on one. The overrun stands in `signoff/pending`. Every sign-off table of
+this run equals that of an earlier clean-clone run of the same benches on the same day, which took
+2284 s and 244 CPU minutes. Between the two, a run stopped when one start-up record passed sign-off's
+30 minutes a run, so that bench now has 90. This machine's speed moved that much within the day: the
+same `tx_modes` deck took 96 s to 130 s of one core in five runs made two or four at a time.
 
 Extraction writes one device per finger, so the extracted tx_drv holds 416 devices in place of the
-schematic's 60 instances, and the transmitter's transients slow down most. In the run above, by the
-file times of its run folders, one start-up record (1.77 us, 50 ps step limit) took about 770 s of one
-core at ss_hot and 890 s at tt, the loopback record with `lo` high about 160 s and `tx_tran` about
-200 s at ss_hot, and one PRBS7 record at ss_cold and 0.2 V about 26 s. On the same commit, after
-`.ci/run`, `make prelayout` took 577 s of wall time and 61 CPU minutes, and `make stretch`, run beside
-it, 345 s and 12 CPU minutes.
+schematic's 60 instances, and the transmitter's records cost most. By the file times of the run
+folders, which also count any wait for a core, the timed run spent about 113 CPU minutes in the five
+start-up records (1.77 us each, 50 ps step limit, 1330 s at tt and 1360 s at ss_hot), 26 in
+`tx_wake`, 26 in `tx_tran` and 20 in the loopback records with `lo` high. The start-up record at tt
+took 821 s of one core when run alone. The model bench took 245 s of one core at tt and 188 s to
+211 s at the other corners. The trials that looked for a cheaper CI are in the design notes.
+`make prelayout` and `make stretch` ran side by side after the earlier clean-clone run, on its commit,
+whose circuits and decks are the ones timed here. They took 577 s of wall time and 61 CPU minutes, and
+345 s and 12 CPU minutes.
 
 ## Budgets
 
